@@ -1,0 +1,71 @@
+alcove-lift regulation: enable, start-up, regulation, short disable, regulation, disable
+
+.include spice/alcove_lift.spice
+.include spice/wires.spice
+.option method=gear
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vccd vccd 0 {vccd}
+
+* MACRO
+xdut clk en test vref vout atest trip vdd vccd 0 alcove_lift
+
+* LOADS
+cout vout 0 10p
+iout vout 0 2n
+catest atest 0 30p
+ratest atest 0 100k
+
+* INPUTS
+* en rises at 1 us, drops for 1.5 us at 60 us (a short disable from regulation), and falls for good at 100 us.
+.param test_on=0
+vclk clk_src 0 pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 60u {vccd} 60.005u 0 61.5u 0 61.505u {vccd} 100u {vccd} 100.005u 0)
+ren en_src en 1k
+vtest test_src 0 {vccd*test_on}
+rtest test_src test 1k
+vref vref_src 0 1.2
+rref vref_src vref 10k
+
+* STALE TRIP
+* The trip latch starts set, as after an earlier run, and must be cleared while en is low.
+.ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0
+
+.control
+set num_threads=1
+tran 20n 120.5u
+write stress.raw
+
+let half = v(vccd)[0]/2
+meas tran t_seven when v(vout)=7.0 rise=1
+let startup_us = (t_seven - 1.0025e-6)*1e6
+meas tran t_first_trip when v(trip)=$&half rise=1
+meas tran vmax max v(vout) from=$&t_first_trip to=100u
+meas tran vmin min v(vout) from=80u to=100u
+meas tran vavg avg v(vout) from=80u to=100u
+meas tran isupply avg i(vdd) from=80u to=100u
+meas tran iccd avg i(vccd) from=80u to=100u
+meas tran t_low when v(vout)=0.5 fall=1 td=100u
+let discharge_us = (t_low - 100.0025e-6)*1e6
+let idd_ua = -(isupply + iccd)*1e6
+
+* RESIDUAL CHARGE
+let residual_v = 0
+foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
+  meas tran level find v($node) at=120u
+  if level > residual_v
+    let residual_v = level
+  end
+end
+
+echo "startup_us = $&startup_us"
+echo "vout_min_v = $&vmin"
+echo "vout_max_v = $&vmax"
+echo "vout_avg_v = $&vavg"
+echo "idd_ua = $&idd_ua"
+echo "discharge_us = $&discharge_us"
+echo "residual_v = $&residual_v"
+.endc
+.end

@@ -1,0 +1,19 @@
+* discharge: thick-oxide nMOS pull-downs on vout and on pump nodes v1 to v5, on while en is low
+.subckt discharge en vout v1 v2 v3 v4 v5 vdd vss
+
+* ENABLE INVERTER
+xep enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* en is a vccd-level input
+xen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT SWITCH
+* The strongest switch sits on vout, so vout falls first and the stages below empty forward into it.
+* Equal switches would drop v5 ahead of vout and leave stage 6 with nearly vout across its gates.
+xsw_out vout enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* 12 pF from 8.1 V in about 1 us at ss_cold
+
+* NODE SWITCHES
+xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ;* weak, clears the last few volts only
+xsw4 v4 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw3 v3 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw2 v2 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw1 v1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends

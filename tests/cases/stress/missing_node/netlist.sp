@@ -1,0 +1,2 @@
+a node the waveforms lack
+xsw out gate lost 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5

@@ -1,0 +1,4 @@
+high gate waveforms
+vout out 0 8.1
+vgate gate 0 6.0
+.tran 10n 1u

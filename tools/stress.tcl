@@ -1,0 +1,270 @@
+#!/usr/bin/env tclsh
+
+# RATINGS
+# Limits from the kit's device documentation. An nfet's source is its lower terminal and a
+# pfet's its higher one, at every instant, and gate to drain is judged by the drain rating.
+set ratings {
+    nfet_g5v0d10v5  {kind nmos gs 5.5 ds 10.5 bs 5.5 junction 10.5}
+    pfet_g5v0d10v5  {kind pmos gs 5.5 ds 10.5 bs 5.5 junction 10.5}
+    nfet_05v0_nvt   {kind native pair 5.5}
+    nfet_01v8       {kind native pair 1.95}
+    nfet_01v8_lvt   {kind native pair 1.95}
+    pfet_01v8       {kind native pair 1.95}
+    pfet_01v8_lvt   {kind native pair 1.95}
+    pfet_01v8_hvt   {kind native pair 1.95}
+    cap_mim_m3_1    {kind capacitor plates 5.0}
+    cap_mim_m3_2    {kind capacitor plates 5.0}
+}
+set junction_rating 10.5
+
+set term_names {
+    ds {drain to source} gs {gate to source} bs {bulk to source} junction {junction reverse}
+    pair {terminal pair} plates {across the plates} reverse {reverse}
+}
+
+proc fail {message} {
+    puts stderr "stress: $message"
+    exit 1
+}
+
+# NETLIST READING
+proc read_lines {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach raw [split [string tolower $text] \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        set cut [string first ";" $line]
+        if {$cut >= 0} { set line [string trim [string range $line 0 [expr {$cut - 1}]]] }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} { fail "continuation with nothing before it in $path" }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc resolve {name from_dir} {
+    set name [string trim $name "\"'"]
+    if {[file pathtype $name] eq "absolute"} { return $name }
+    foreach dir [list $from_dir [pwd]] {
+        set candidate [file join $dir $name]
+        if {[file exists $candidate]} { return $candidate }
+    }
+    fail "included file $name not found"
+}
+
+# Collects .subckt bodies and the top-level element lines, following .include.
+proc load_netlist {path} {
+    global subckts top_lines env
+    set pdk [expr {[info exists env(PDK_ROOT)] ? [file normalize $env(PDK_ROOT)] : ""}]
+    set current ""
+    set in_control 0
+    foreach line [read_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$first eq ".control"} { set in_control 1; continue }
+        if {$first eq ".endc"} { set in_control 0; continue }
+        if {$in_control} { continue }
+        switch -- $first {
+            .include - .inc {
+                set target [resolve [lindex $words 1] [file dirname $path]]
+                if {$pdk ne "" && [string first $pdk [file normalize $target]] == 0} { continue }
+                load_netlist $target
+            }
+            .subckt {
+                set current [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first "=" $word] >= 0} { break }
+                    lappend ports $word
+                }
+                dict set subckts $current ports $ports
+                dict set subckts $current lines {}
+            }
+            .ends { set current "" }
+            default {
+                if {[string index $first 0] ne "x"} { continue }
+                if {$current eq ""} {
+                    lappend top_lines $words
+                } else {
+                    dict with subckts $current { lappend lines $words }
+                }
+            }
+        }
+    }
+}
+
+# FLATTENING
+proc instance_parts {words} {
+    set plain {}
+    foreach word [lrange $words 1 end] {
+        if {[string first "=" $word] >= 0} { break }
+        lappend plain $word
+    }
+    if {[llength $plain] < 2} { fail "instance [lindex $words 0] has no nodes" }
+    return [list [lindex $plain end] [lrange $plain 0 end-1]]
+}
+
+proc expand {words prefix node_map} {
+    global subckts devices ratings unrated
+    lassign [instance_parts $words] model nodes
+    set name $prefix[lindex $words 0]
+    set mapped {}
+    foreach node $nodes {
+        if {[dict exists $node_map $node]} {
+            lappend mapped [dict get $node_map $node]
+        } elseif {$node in {0 gnd}} {
+            lappend mapped 0
+        } else {
+            lappend mapped $prefix$node
+        }
+    }
+    if {[dict exists $subckts $model]} {
+        set ports [dict get $subckts $model ports]
+        if {[llength $ports] != [llength $mapped]} {
+            fail "$name gives [llength $mapped] nodes to $model, which has [llength $ports]"
+        }
+        set inner {}
+        foreach port $ports node $mapped { dict set inner $port $node }
+        foreach line [dict get $subckts $model lines] {
+            expand $line $name. $inner
+        }
+        return
+    }
+    if {![string match sky130_fd_pr__* $model]} { fail "$name uses $model, which is neither defined nor a kit device" }
+    set base [string range $model 14 end]
+    if {[string match res_* $base]} { incr unrated; return }
+    if {[string match diode_* $base] || [string match *__diode_* $model]} {
+        lappend devices [list $name diode [lrange $mapped 0 1]]
+        return
+    }
+    if {![dict exists $ratings $base]} { fail "$name is a $base, which has no rating here" }
+    lappend devices [list $name $base $mapped]
+}
+
+# WAVEFORM SCRIPT
+proc probe {node} {
+    if {$node eq "0"} { return "0*time" }
+    return "v($node)"
+}
+
+proc write_script {path raw} {
+    global devices ratings
+    set out [open $path w]
+    # Batch ngspice refuses an empty netlist and an exit with no simulation, hence the idle
+    # resistor here and the quit at the end.
+    puts $out "stress measurement\nr_idle idle 0 1\n.control\nload $raw"
+    set index 0
+    foreach device $devices {
+        lassign $device name base nodes
+        set kind [expr {$base eq "diode" ? "diode" : [dict get $ratings $base kind]}]
+        switch -- $kind {
+            nmos - pmos {
+                lassign $nodes d g s b
+                puts $out "let vd = [probe $d]\nlet vg = [probe $g]\nlet vs = [probe $s]\nlet vb = [probe $b]"
+                puts $out "let lo = (vd lt vs)*vd + (vd ge vs)*vs\nlet hi = vd + vs - lo"
+                if {$kind eq "nmos"} {
+                    puts $out "let ref = lo\nlet j1 = vecmax(vd - vb)\nlet j2 = vecmax(vs - vb)"
+                } else {
+                    puts $out "let ref = hi\nlet j1 = vecmax(vb - vd)\nlet j2 = vecmax(vb - vs)"
+                }
+                puts $out "let ds = vecmax(abs(vd - vs))\nlet gs = vecmax(abs(vg - ref))\nlet bs = vecmax(abs(vb - ref))"
+                puts $out "echo \"device $index ds \$&ds gs \$&gs bs \$&bs junction \$&j1 junction \$&j2\""
+            }
+            native {
+                set pairs {}
+                foreach {a b} {0 1 0 2 0 3 1 2 1 3 2 3} {
+                    puts $out "let p$a$b = vecmax(abs([probe [lindex $nodes $a]] - [probe [lindex $nodes $b]]))"
+                    lappend pairs "pair \$&p$a$b"
+                }
+                puts $out "echo \"device $index [join $pairs]\""
+            }
+            capacitor {
+                lassign $nodes top bottom
+                puts $out "let plates = vecmax(abs([probe $top] - [probe $bottom]))"
+                puts $out "echo \"device $index plates \$&plates\""
+            }
+            diode {
+                lassign $nodes anode cathode
+                puts $out "let reverse = vecmax([probe $cathode] - [probe $anode])"
+                puts $out "echo \"device $index reverse \$&reverse\""
+            }
+        }
+        incr index
+    }
+    puts $out "echo stress done\nquit 0\n.endc\n.end"
+    close $out
+}
+
+# JUDGING
+proc limit_of {base term} {
+    global ratings junction_rating
+    if {$term in {junction reverse}} { return $junction_rating }
+    return [dict get $ratings $base $term]
+}
+
+proc judge {lines} {
+    global devices term_names
+    set worst -1.0
+    set seen 0
+    set done 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "stress" && [lindex $words 1] eq "done"} { set done 1; continue }
+        if {[lindex $words 0] ne "device"} { continue }
+        set index [lindex $words 1]
+        if {![string is integer -strict $index] || $index < 0 || $index >= [llength $devices]} {
+            fail "unreadable line from ngspice: $line"
+        }
+        lassign [lindex $devices $index] name base
+        foreach {term value} [lrange $words 2 end] {
+            if {![string is double -strict $value]} { fail "no value for $name $term: $line" }
+            set ratio [expr {$value / [limit_of $base $term]}]
+            if {$ratio > $worst} {
+                set worst $ratio
+                set worst_text "$name ([dict get $term_names $term], [format %.2f $value] V against [limit_of $base $term] V)"
+            }
+        }
+        incr seen
+    }
+    if {!$done || $seen != [llength $devices]} {
+        fail "ngspice reported $seen of [llength $devices] devices"
+    }
+    return [list $worst $worst_text]
+}
+
+# MAIN
+if {[lindex $argv 0] ne "report" || [llength $argv] != 1} {
+    puts stderr "usage: stress.tcl report (reads run.sp and stress.raw in \$SIGNOFF_DIR)"
+    exit 2
+}
+if {![info exists env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
+set dir $env(SIGNOFF_DIR)
+set raw [file join $dir stress.raw]
+if {![file readable $raw]} { fail "no waveforms at $raw" }
+
+set subckts {}
+set top_lines {}
+set devices {}
+set unrated 0
+load_netlist [file join $dir run.sp]
+foreach line $top_lines { expand $line "" {} }
+if {[llength $devices] == 0} { fail "no rated device in the netlist" }
+
+set script [file join $dir stress.cir]
+write_script $script $raw
+if {[catch {exec ngspice -b $script 2>@1} output]} { fail "ngspice failed on the waveforms: [string range $output end-400 end]" }
+foreach line [split $output \n] {
+    if {[regexp -nocase {^\s*error} $line]} { fail "ngspice: $line" }
+}
+lassign [judge [split $output \n]] worst worst_text
+
+puts "stress: [llength $devices] devices rated, $unrated resistors carry no rating"
+puts "stress: highest is $worst_text"
+puts "stress_pct = [format %.1f [expr {100.0 * $worst}]]"
