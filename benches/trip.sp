@@ -51,14 +51,14 @@ save v(vout) v(tap) v(trip) v(vref) v(vccd)
 tran 20n 6.5u
 let half = v(vccd)[0]/2
 meas tran t_trip when v(trip)=$&half rise=1
-meas tran trip_v find v(vout) at=t_trip
-echo "trip_v = $&trip_v"
+meas tran vout_at_trip find v(vout) at=t_trip
+echo "trip_v = $&vout_at_trip"
 alterparam fast=1
 reset
 tran 20n 4.5u
 let half = v(vccd)[0]/2
 meas tran t_trip_fast when v(trip)=$&half rise=1
-meas tran trip_fast_v find v(vout) at=t_trip_fast
-echo "trip_fast_v = $&trip_fast_v"
+meas tran vout_at_fast_trip find v(vout) at=t_trip_fast
+echo "trip_fast_v = $&vout_at_fast_trip"
 .endc
 .end

@@ -54,6 +54,20 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
         "expected $want_pct% at $want_device, got '$got_pct' at '$got_device' ($output)"
 }
 
+# MAKE SIM ARGUMENTS
+# A corner, supply or temperature outside the specification is refused before anything runs.
+foreach {name arguments} {
+    unknown_corner {nokit 1.8 27}
+    supply_low {tt 1.5 27}
+    supply_high {ss 2.05 27}
+    temperature_low {ff 1.8 -41}
+    temperature_high {tt 1.8 86}
+    garbled_supply {tt 1,8 27}
+} {
+    set status [catch {exec tclsh [file join $root tools sim.tcl] {*}$arguments 2>@1} output]
+    check sim/$name [expr {$status != 0 && [string match "*allowed:*" $output] && ![string match "*running:*" $output]}] $output
+}
+
 # SUMMARY
 # A case listed in tests/misses is a known miss: it is printed and does not fail the run.
 set known {}

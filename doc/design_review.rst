@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working by
+hand from the requirements and the plan. A second reading of the plan and the specification
+added the case listed as S1. Each case is kept here with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The off discharge switch (gate 0 V, drain on vout at 7.5 to 8.1 V) read 136 to 147%
+       when gate to drain was rated at 5.5 V.
+     - high
+     - Ratings as the kit documents them: gate to source 5.5 V with the source taken as the
+       lower terminal of an nfet and the higher of a pfet, drain to source 10.5 V, bulk to
+       source 5.5 V. Gate to drain is judged by the drain rating.
+     - Known-answer tests of the stress measurement (tests/cases/stress): off nfet at 8.1 V
+       reads 77.1%, 6.0 V gate reads 109.1%, drain and source swapped read the same.
+       Regulation bench at 2.0 V at every corner names the device that sets stress_pct.
+   * - R2
+     - Only vout was discharged at disable. V1 to V5 kept about 95 pC for milliseconds, so a
+       re-enable started warm and the self-test count depended on the off time.
+     - high
+     - Pull-downs on V1 to V5 driven with the vout switch.
+     - Regulation bench prints residual_v, held below 0.5 V by the project row residual.
+       Restart run recorded in doc/runs.rst.
+   * - R3
+     - The Favrat switches cut off once a stage step falls below the pMOS threshold, so
+       start-up is charge-limited and slower than a resistive model predicts.
+     - high
+     - Start-up budget from the charge bound (55 us at ss_cold, extracted). pMOS at
+       L = 0.5 um. The model gets a per-stage packet limit from a second pump run.
+     - Pump bench prints iout_low_ua at 2.5 V beside iout_ua at 8.0 V at every corner.
+       The model rows are not built yet (signoff/pending).
+   * - R4
+     - Comparator kickback landed on vref (10 kOhm and its gate only) and moved the trip by
+       up to 0.6 V across corners. A 25-unit divider could centre it only in 0.3 V steps.
+     - medium
+     - A MIM on vref at the comparator equal to the tap's capacitance (1.25 pF). A 50-unit
+       divider.
+     - Trip bench with vref through 10 kOhm at every corner. Nominal trip_v spread recorded
+       in doc/runs.rst.
+   * - R5
+     - The divider compensation ignored the string's body capacitance and the tap load, so
+       the tap lagged on the 0.8 V/us first ramp at ff and vout overshot.
+     - medium
+     - Compensation sized against the loaded tap, leaning towards an early trip.
+     - Trip bench prints trip_fast_v at 0.8 V/us. Regulation vout_max_v includes the first
+       trip. Fast-corner regulation with test mode on recorded in doc/runs.rst.
+   * - R6
+     - A stacked class-AB control and a native pair with a pMOS mirror load had no headroom on
+       thick-oxide devices at ss_cold.
+     - medium
+     - Class-AB loop holding one gate-source voltage plus saturation voltages, wide-swing
+       mirrors, native nMOS pair for the tap and pMOS pair for the bottom rail.
+     - Buffer and buffer_startup benches at every corner, error_mv over 40 seeds.
+   * - R7
+     - A trip latch holding 1 when en rises makes the sequencer record a first trip after one
+       or two cycles.
+     - medium
+     - The trip latch is cleared while en is low. The sequencer counts to the first rising
+       edge of the synchronised trip after it has read 0.
+     - Regulation bench starts with the latch preset to 1 (.ic) and measures start-up to the
+       first rising trip. Sequencer cases are not built yet (signoff/pending).
+   * - R8
+     - The CI budget counted only the regulation and mismatch runs.
+     - medium
+     - A whole-circuit transient within 2.5 minutes and a mismatch seed within 3 s on one
+       thread. Faults aim at short benches.
+     - CPU and wall time of each bench from the CI run in doc/runs.rst.
+   * - S1
+     - At disable with equal switches, v5 (about 4 pF) reaches 0 V while vout (about 12 pF)
+       is still near 5.7 V, and stage 6 sees about 5.7 V gate to source. The ratings figure
+       left disable out.
+     - medium
+     - The vout switch is the strong one and the node switches are weak, so vout falls first
+       and the stages empty forward into it.
+     - The regulation bench includes a 1.5 us disable from regulation and the final disable,
+       and stress_pct covers the whole run.
