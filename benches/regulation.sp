@@ -2,7 +2,7 @@ alcove-lift regulation: enable, start-up, regulation, short disable, regulation,
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
-.option method=gear
+.option method=gear rshunt=1e15
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -31,11 +31,35 @@ rref vref_src vref 10k
 
 * STALE TRIP
 * The trip latch starts set, as after an earlier run, and must be cleared while en is low.
-.ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0
+.ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0 v(xdut.xclockgen.phase)=0
 
 .control
 set num_threads=1
-tran 20n 120.5u
+
+* FALSE DIVIDER STATE
+* The kit's res_xhigh_po body turns negative beyond a few hundred volts, and a Newton step on a
+* fast phase edge can throw the string there, where it stays (interior nodes near -5 MV). The
+* run stops once t21 leaves its range and starts again with another step, so that every figure
+* comes from a run whose divider stayed physical.
+let finished = 0
+foreach step 20n 13n 9n
+  stop when v(xdut.xdivider.t21) > 9
+  stop when v(xdut.xdivider.t21) < -1
+  tran $step 120.5u
+  let last = length(time) - 1
+  let reached = time[last]
+  if reached > 120u
+    let finished = 1
+    break
+  end
+  echo "divider left its range at $&reached s with a $step step, run again"
+  delete all
+  reset
+end
+if finished = 0
+  echo "no run kept the divider in range"
+  quit 1
+end
 write stress.raw
 
 let half = v(vccd)[0]/2
