@@ -38,13 +38,51 @@ set num_threads=1
 
 * FALSE DIVIDER STATE
 * The kit's res_xhigh_po body turns negative beyond a few hundred volts, and a Newton step on a
-* fast phase edge can throw the string there, where it stays (interior nodes near -5 MV). The
-* run stops once t21 leaves its range and starts again with another step, so that every figure
-* comes from a run whose divider stayed physical.
+* fast phase edge can throw a unit there, where it stays and drives its neighbours (interior
+* nodes near -5 MV). A run stops as soon as any unit's interior leaves -5 to 20 V and starts
+* again with another step, so that every figure comes from a run whose divider stayed physical.
 let finished = 0
-foreach step 20n 13n 9n
-  stop when v(xdut.xdivider.t21) > 9
-  stop when v(xdut.xdivider.t21) < -1
+foreach step 20n 13n 9n 17n 11n 7n
+  foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrb5.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrb6.x0.t1 xdut.xdivider.xrb7.x0.t1 xdut.xdivider.xrb8.x0.t1 xdut.xdivider.xrt1.x0.t1 xdut.xdivider.xrt2.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1 xdut.xdivider.xrt7.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1 xdut.xdivider.xrt12.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1 xdut.xdivider.xrt17.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1 xdut.xdivider.xrt22.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt23.x0.t1 xdut.xdivider.xrt24.x0.t1 xdut.xdivider.xrt25.x0.t1 xdut.xdivider.xrt26.x0.t1 xdut.xdivider.xrt27.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt28.x0.t1 xdut.xdivider.xrt29.x0.t1 xdut.xdivider.xrt30.x0.t1 xdut.xdivider.xrt31.x0.t1 xdut.xdivider.xrt32.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt33.x0.t1 xdut.xdivider.xrt34.x0.t1 xdut.xdivider.xrt35.x0.t1 xdut.xdivider.xrt36.x0.t1 xdut.xdivider.xrt37.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt38.x0.t1 xdut.xdivider.xrt39.x0.t1 xdut.xdivider.xrt40.x0.t1 xdut.xdivider.xrt41.x0.t1 xdut.xdivider.xrt42.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
   tran $step 120.5u
   let last = length(time) - 1
   let reached = time[last]
@@ -66,11 +104,13 @@ let half = v(vccd)[0]/2
 meas tran t_seven when v(vout)=7.0 rise=1
 let startup_us = (t_seven - 1.0025e-6)*1e6
 meas tran t_first_trip when v(trip)=$&half rise=1
+* Ripple, mean and current come from the first regulation, before the short disable, because
+* at disable the pump empties in under 0.3 us and the second start takes as long as the first.
 meas tran vmax max v(vout) from=$&t_first_trip to=100u
-meas tran vmin min v(vout) from=80u to=100u
-meas tran vavg avg v(vout) from=80u to=100u
-meas tran isupply avg i(vdd) from=80u to=100u
-meas tran iccd avg i(vccd) from=80u to=100u
+meas tran vmin min v(vout) from=$&t_first_trip to=60u
+meas tran vavg avg v(vout) from=$&t_first_trip to=60u
+meas tran isupply avg i(vdd) from=$&t_first_trip to=60u
+meas tran iccd avg i(vccd) from=$&t_first_trip to=60u
 meas tran t_low when v(vout)=0.5 fall=1 td=100u
 let discharge_us = (t_low - 100.0025e-6)*1e6
 let idd_ua = -(isupply + iccd)*1e6

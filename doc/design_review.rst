@@ -81,6 +81,6 @@ added the case listed as S1. Each case is kept here with the test or run that co
        left disable out.
      - medium
      - The vout switch is the strong one and the node switches are weak, so vout falls first
-       and the stages empty forward into it.
+       and each node switch then drains its own stage.
      - The regulation bench includes a 1.5 us disable from regulation and the final disable,
        and stress_pct covers the whole run.

@@ -6,12 +6,14 @@ xep enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT SWITCH
-* The strongest switch sits on vout, so vout falls first and the stages below empty forward into it.
-* Equal switches would drop v5 ahead of vout and leave stage 6 with nearly vout across its gates.
+* The strongest switch sits on vout, so vout falls first. Equal switches would drop v5 ahead of
+* vout, and stage 6, latched with its phases held, would see nearly vout across its gates.
 xsw_out vout enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* 12 pF from 8.1 V in about 1 us at ss_cold
 
 * NODE SWITCHES
-xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ;* weak, clears the last few volts only
+* Each node switch drains its own stage (about 4 pF at up to 7 V) after vout has gone, because no
+* charge flows forward through a stage while the phases are held.
+xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ;* weak, so v5 lags vout
 xsw4 v4 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw3 v3 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw2 v2 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
