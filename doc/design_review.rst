@@ -30,7 +30,8 @@ added the case listed as S1. Each case is kept here with the test or run that co
      - high
      - Pull-downs on V1 to V5 driven with the vout switch.
      - Regulation bench prints residual_v, held below 0.5 V by the project row residual.
-       Restart run recorded in doc/runs.rst.
+       Restart run recorded in doc/runs.rst: the second start-up is 3.4% faster, a listed
+       miss.
    * - R3
      - The Favrat switches cut off once a stage step falls below the pMOS threshold, so
        start-up is charge-limited and slower than a resistive model predicts.

@@ -51,10 +51,14 @@ foreach cell {clockgen pump divider comparator discharge buffer} {
     puts $deck ".include [file join $root spice $cell.spice]"
 }
 puts $deck [string map [list "spice/" "[file join $root spice]/"] $body]
-puts $deck {.control
-set num_threads=1
-tran 20n 110u
-let divider_max = 0
+# The false-state guard is taken from the regulation bench, run to 110 us here.
+set guard_start [string first "let finished = 0" $bench]
+set guard_end [string first "write stress.raw" $bench]
+if {$guard_start < 0 || $guard_end < 0} { fail "the regulation bench has no divider guard" }
+set guard [string range $bench $guard_start [expr {$guard_end - 1}]]
+set guard [string map {"tran $step 120.5u" "tran $step 110u" "if reached > 120u" "if reached > 109.5u"} $guard]
+puts $deck ".control\nset num_threads=1\n$guard"
+puts $deck {let divider_max = 0
 foreach unit rb1 rb4 rb8 rt1 rt6 rt11 rt16 rt21 rt26 rt31 rt36 rt41 rt42
   let level = vecmax(abs(v(xdut.xdivider.x{$unit}.x0.t1)))
   if level > divider_max

@@ -1,0 +1,114 @@
+Recorded runs
+=============
+
+These runs sit outside CI, either because they repeat a whole-circuit transient or because
+they answer a review case once. Every figure comes from the schematic (no layout exists yet)
+and names the command that made it.
+
+Trip point across corners
+-------------------------
+
+Nominal trip point of the divider and comparator, slow ramp at 0.1 V/us, from
+``signoff sim signoff/alcove_lift.toml trip --corner CORNER --samples 0``.
+
+============  ==========  ===============
+Corner        trip_v (V)  trip_fast_v (V)
+============  ==========  ===============
+tt            7.4689      7.3562
+ss_cold       7.4693      7.3585
+ss_hot        7.4692      7.3582
+ff_cold       7.4685      7.3551
+ff_hot        7.4685      7.3552
+============  ==========  ===============
+
+The nominal spread is 0.8 mV, well inside the 0.1 V that the design review asked for. Note
+that ngspice drops the temperature coefficient of res_xhigh_po, so the divider ratio does
+not move with temperature here. On the 0.8 V/us ramp the first trip comes about 0.11 V early,
+because the compensation leans towards a leading tap. The strobe every 250 ns quantises the
+fast figure to 0.2 V of vout.
+
+Fast corner with test mode on
+-----------------------------
+
+Regulation bench at ff_hot with the test buffer powered, from
+``signoff sim signoff/alcove_lift.toml regulation --corner ff_hot --samples 0 --at test_on=1``:
+
+================  =======
+Figure            Value
+================  =======
+startup_us        17.26
+vout_min_v        7.460
+vout_max_v        7.653
+vout_avg_v        7.536
+idd_ua            103.8
+discharge_us      0.124
+residual_v        0.0007
+stress_pct        85.0
+================  =======
+
+The highest output, first trip included, stays 0.45 V inside the 8.1 V limit. The supply
+current includes the buffer and the 12 uA that it drives into the 100 kOhm pin load.
+
+Restart
+-------
+
+From ``tclsh tools/restart.tcl``: the regulation deck at tt with en high at 1 us, low from
+50 to 70 us, and high again, on the schematic.
+
+=========================  =========
+Figure                     Value
+=========================  =========
+first start-up             22.53 us
+vout just before restart   7.7 uV
+second start-up            21.77 us
+change                     -3.4%
+=========================  =========
+
+The second start-up is 3.4% faster than the first, against the 2% that the design review
+asks for. vout and v1 to v5 are empty at the restart, so the charge that remains must sit on
+nodes that the discharge block does not reach: the stage wells with their bulk capacitors to
+vss and the flying capacitors. This is a listed miss in signoff/pending. The run met the
+divider's false state once and was run again with another step.
+
+Block crossings
+---------------
+
+The shortest bench of each block was run once outside CI at the crossings that the
+specification's ranges allow. These runs used scratch decks that are not kept.
+
+- Crossing clocks: ss at 2.0 V gave rise and fall fractions of 0.489 and 0.509, ff at 1.6 V
+  gave 0.517 and 0.540, and resistor and capacitor corners crossed against the transistors
+  gave 0.48 to 0.565.
+- Test buffer: ff_hot and ff_cold at 1.6 V, ss_cold at 2.0 V with vccd 1.95 V, ss_hot at
+  2.0 V with vccd 1.6 V, and tt at 1.6 V and -40 C. The error stayed within 0.07 mV of its
+  corner value, phase margin between 74 and 86 degrees, and settling between 1.4 and 4.4 us.
+- Divider and comparator: not run at the crossings yet.
+- Pump: ratings at ff_hot and ff_cold with 2.0 V through start-up to 8.1 V. The highest
+  readings were a bulk MIM at 4.09 V, a deep n-well junction at 8.19 V reverse and 2.90 V gate
+  to source.
+
+Bench run times
+---------------
+
+Times come from the CI run of `signoff run signoff/alcove_lift.toml` on 8 cores, one ngspice
+thread a run, read from the start and end of each run folder (1 s resolution). With every
+core busy, a run's wall time is close to its CPU time. The whole sign-off took 18.2 minutes
+of wall time and 110 minutes of CPU.
+
+==============  =====  ==============  =============  ===========
+Bench           Runs   Mean a run (s)  Most (s)       Budget (s)
+==============  =====  ==============  =============  ===========
+regulation      10     570             608            150
+pump            5      35              44
+trip            45     11              13             3 a seed
+crossing        405    2               3              3 a seed
+buffer          205    under 1         2              3 a seed
+buffer_startup  5      2               2
+==============  =====  ==============  =============  ===========
+
+Two budgets of the design review are missed. A whole-circuit transient takes about 9.5
+minutes on one thread against 2.5, and a trip seed 11 s against 3 s. The time goes into the
+50 res_xhigh_po units of the divider, whose behavioural body costs about 0.5 ms of every
+Newton iteration, and into the sub-ns phase edges. Both misses are listed in signoff/pending.
+Standalone runs of the regulation deck at tt took 8 min 45 s of CPU. One CI run (tt) met the
+divider's false state at 12.8 us and was run again with a 13 ns step.

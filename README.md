@@ -22,7 +22,38 @@ tap to a test pin for a production tester.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/alcove_lift.toml` in CI, on the
+schematic (no layout is drawn yet), at the five locked corners: tt (1.8 V, 27 C), ss_cold and
+ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high), ff_cold and ff_hot (2.0 V, -40
+and 85 C, low). Worst is the figure nearest its limit, and Where names the run that set it.
+
+| Row | Limit | Worst | Where | Best |
+|---|---|---|---|---|
+| Regulated output, mean, typical | 6.9 to 8.1 V | 7.512 V | tt | 7.512 V |
+| Regulated output, mean | 6.9 to 8.1 V | 7.491 V to 7.531 V | every corner | |
+| Start-up to 7.0 V, 10 pF and 2 nA | at most 80 us | 35.8 us | ss_cold | 17.0 us |
+| Regulated output, lowest, ripple included | at least 6.9 V | 7.276 V | ss_hot | 7.440 V |
+| Regulated output, highest, first trip included | at most 8.1 V | 7.664 V | ff_hot | 7.534 V |
+| Trip point sigma, comparator and divider mismatch | at most 0.2 V | 0.052 V | tt, 40 seeds | |
+| Lowest output less 3 sigma of the trip | at least 6.9 V | 7.119 V | goal | |
+| Highest output plus 3 sigma of the trip | at most 8.1 V | 7.821 V | goal | |
+| Supply current, regulated, test mode off | at most 40 uA | 18.8 uA | tt | |
+| Output below 0.5 V after disable | at most 20 us | 0.25 us | ss_hot | 0.10 us |
+| Highest pump node 20 us after disable (project row) | at most 0.5 V | 4.5 mV | ss_hot | 0.3 mV |
+| Device voltage against kit rating, 2.0 V, whole run | at most 100% | 85% (a stage 6 MIM) | ff_hot | 82.2% |
+| Pump current into 8.0 V beyond the divider | at least 1 uA | 3.82 uA | ss_cold | 6.34 uA |
+| Crossing, phi1 rising and phi2 falling, share of vdd | 0.3 to 0.7 | 0.543 | ss_hot | 0.489 |
+| Crossing, phi1 falling and phi2 rising, share of vdd | 0.3 to 0.7 | 0.544 | ss_hot | 0.490 |
+| Crossing, rising, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.547 | 85 C, seed 28 | 0.503 |
+| Crossing, falling, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.548 | 85 C, seed 110 | 0.506 |
+| Test pin error, mean and 3 sigma, 40 seeds | -20 to 20 mV | -4.57 mV | ss_hot | |
+| Test buffer phase margin, 30 pF and 100 kOhm | at least 55 deg | 74.6 deg | ff_cold | 84.9 deg |
+| Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.36 us |
+
+The model, the self-test sequencer and its flow, the overlap and sweep benches and the layout
+are not built yet. Their rows are open in signoff/pending, so the verdict is SIGNOFF OPEN.
+Runs kept outside CI (trip point across corners, fast corner with test mode on, restart,
+bench run times) are in doc/runs.rst.
 
 ## Ports
 
