@@ -40,13 +40,22 @@ if {[catch {exec {*}$command 2>@1} output]} {
     puts stderr "make sim: the regulation bench failed"
     exit 1
 }
-set runs [glob -nocomplain -type d [file join build signoff alcove_lift.sim.regulation spec regulation *]]
-if {[llength $runs] != 1} {
+# The ratings row adds its own 2.0 V run, so the run asked for is found by its supply and temperature.
+set run ""
+foreach folder [glob -nocomplain -type d [file join build signoff alcove_lift.sim.regulation spec regulation *]] {
+    set handle [open [file join $folder run.sp]]
+    set deck [read $handle]
+    close $handle
+    if {[regexp {\n\.param vdd=(\S+)} $deck -> run_vdd] && [regexp {\n\.temp (\S+)} $deck -> run_temp]
+        && $run_vdd == $vdd && $run_temp == $temp} {
+        set run $folder
+    }
+}
+if {$run eq ""} {
     puts $output
-    puts stderr "make sim: expected one run folder, found [llength $runs]"
+    puts stderr "make sim: no run folder at $vdd V and $temp C"
     exit 1
 }
-set run [lindex $runs 0]
 
 # FIGURES
 set handle [open [file join $run run.log]]
@@ -73,7 +82,8 @@ foreach {figure label unit} $labels {
 }
 
 # PLOT
-set png [file join $root build sim vout_${process}_${vdd}V_${temp}C.png]
+# ngspice lower-cases the file name it is given.
+set png [file join $root build sim [string tolower vout_${process}_${vdd}v_${temp}c.png]]
 file mkdir [file dirname $png]
 set deck [file join $run plot.cir]
 set handle [open $deck w]

@@ -55,6 +55,12 @@ are not built yet. Their rows are open in signoff/pending, so the verdict is SIG
 Runs kept outside CI (trip point across corners, fast corner with test mode on, restart,
 bench run times) are in doc/runs.rst.
 
+![vout at tt](doc/plots/vout_tt.png)
+
+vout over the regulation bench at tt, 1.8 V and 27 C, on the schematic, written by
+`make sim`: start-up, regulation, a 1.5 us disable at 60 us and a second start, and the final
+disable at 100 us.
+
 ## Ports
 
 | Pin | Direction | Level | Function |
