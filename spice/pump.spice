@@ -22,6 +22,7 @@ xp1a fly1a fly1b v1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 xp1b fly1b fly1a v1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
 xw1a fly1a fly1b well1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* well switch, charges only the well and bulk capacitor
 xw1b fly1b fly1a well1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
+xv1 well1 v1 vdd well1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* input clamp, holds the well at the stage input while the output sits below it
 xc1a1 fly1a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* 1 pF unit, two make the 2 pF branch, at most 2 vdd across
 xc1a2 fly1a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc1b1 fly1b phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -37,6 +38,7 @@ xp2a fly2a fly2b v2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 xp2b fly2b fly2a v2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
 xw2a fly2a fly2b well2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw2b fly2b fly2a well2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
+xv2 well2 v2 v1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
 xc2a1 fly2a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc2a2 fly2a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc2b1 fly2b phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -55,6 +57,7 @@ xp3a fly3a fly3b v3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 xp3b fly3b fly3a v3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
 xw3a fly3a fly3b well3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw3b fly3b fly3a well3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
+xv3 well3 v3 v2 well3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
 xc3a1 mid3a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit, four make the 4 pF lower stack
 xc3a2 mid3a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc3a3 mid3a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -82,6 +85,7 @@ xp4a fly4a fly4b v4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 xp4b fly4b fly4a v4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
 xw4a fly4a fly4b well4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw4b fly4b fly4a well4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
+xv4 well4 v4 v3 well4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
 xc4a1 mid4a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc4a2 mid4a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc4a3 mid4a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -109,6 +113,7 @@ xp5a fly5a fly5b v5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 xp5b fly5b fly5a v5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
 xw5a fly5a fly5b well5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw5b fly5b fly5a well5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
+xv5 well5 v5 v4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
 xc5a1 mid5a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc5a2 mid5a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc5a3 mid5a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -136,6 +141,7 @@ xp6a fly6a fly6b vout well6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.
 xp6b fly6b fly6a vout well6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
 xw6a fly6a fly6b well6 well6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw6b fly6b fly6a well6 well6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
+xv6 well6 vout v5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
 xc6a1 mid6a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc6a2 mid6a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc6a3 mid6a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
