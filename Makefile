@@ -2,13 +2,16 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: sim test signoff layout pex sweep-overlap selftest
+.PHONY: sim test signoff layout layout-gds layout-plot pex sweep-overlap selftest
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT = build/layout
 
 sim:
 	tclsh tools/sim.tcl $(CORNER) $(VDD) $(TEMP)
 
 # own tests first, then every configuration in signoff/
-test:
+test: layout-gds
 	tclsh tests/run.tcl
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -19,6 +22,32 @@ test:
 signoff:
 	signoff run signoff/alcove_lift.toml
 
-layout pex sweep-overlap selftest:
+# PUMP ARRAY
+layout-gds:
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	$(MAGIC) layout/pump.tcl > $(LAYOUT).log 2>&1 || { cat $(LAYOUT).log; exit 1; }
+	test -s $(LAYOUT)/pump.gds
+
+# KLayout runs the kit's deck on one thread. Its report must exist and hold no item.
+layout: layout-gds
+	$(MAGIC) layout/drc.tcl > $(LAYOUT)/magic_drc.log 2>&1 || { grep "magic drc" $(LAYOUT)/magic_drc.log; exit 1; }
+	grep "magic drc" $(LAYOUT)/magic_drc.log
+	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+		-rd input=$(CURDIR)/$(LAYOUT)/pump.gds -rd report=$(CURDIR)/$(LAYOUT)/klayout_drc.lyrdb \
+		-rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > $(LAYOUT)/klayout_drc.log 2>&1
+	test -s $(LAYOUT)/klayout_drc.lyrdb
+	@items=$$(grep -c "<item>" $(LAYOUT)/klayout_drc.lyrdb || true); echo "klayout drc: $$items violations"; test "$$items" -eq 0
+	$(MAGIC) layout/extract.tcl > $(LAYOUT)/extract.log 2>&1 || { cat $(LAYOUT)/extract.log; exit 1; }
+	netgen -batch lvs "$(LAYOUT)/pump_lvs.spice pump_flat" "spice/pump.spice pump" \
+		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $(LAYOUT)/lvs.report > $(LAYOUT)/lvs.log 2>&1
+	@grep -q "Final result: Circuits match uniquely" $(LAYOUT)/lvs.report \
+		|| { tail -40 $(LAYOUT)/lvs.report; echo "lvs: no match"; exit 1; }
+	@echo "lvs: circuits match uniquely"
+
+layout-plot: layout-gds
+	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT)/pump.gds -rd png=doc/plots/pump_layout.png
+
+pex sweep-overlap selftest:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

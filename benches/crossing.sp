@@ -26,7 +26,6 @@ xwires_clockgen clk en vdd strobe phi1 phi2 vdd 0 wires_clockgen
 * is low at time zero, so each stage's phi1 branch sits on its input and the phi2 branch a
 * step higher. The series midpoints have no DC path and need a value in any case.
 xpump phi1 phi2 vout v1 v2 v3 v4 v5 vdd 0 pump
-xwires_pump phi1 phi2 vout v1 v2 v3 v4 v5 vdd 0 wires_pump
 vout vout 0 7.5
 .param step={(7.5 - vdd)/6}
 .param n1={vdd + step} n2={vdd + 2*step} n3={vdd + 3*step} n4={vdd + 4*step} n5={vdd + 5*step}

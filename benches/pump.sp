@@ -1,6 +1,10 @@
 alcove-lift pump current: clockgen, pump and divider with vout held at 8.0 V, then at 2.5 V
 
 .include spice/wires.spice
+.include spice/clockgen.spice
+.include spice/divider.spice
+.include spice/discharge.spice
+.include spice/comparator.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -22,7 +26,6 @@ xwires_clockgen clk en vdd strobe phi1 phi2 vdd 0 wires_clockgen
 * PUMP AND ITS LOADS
 * The comparator loads strobe and tap. Its own pump_on output goes nowhere.
 xpump phi1 phi2 vout v1 v2 v3 v4 v5 vdd 0 pump
-xwires_pump phi1 phi2 vout v1 v2 v3 v4 v5 vdd 0 wires_pump
 xdivider vout tap 0 divider
 xwires_divider vout tap 0 wires_divider
 xdischarge en vout v1 v2 v3 v4 v5 vdd 0 discharge

@@ -5,7 +5,6 @@
 xclockgen clk en pump_on strobe phi1 phi2 vdd vss clockgen
 xwires_clockgen clk en pump_on strobe phi1 phi2 vdd vss wires_clockgen
 xpump phi1 phi2 vout v1 v2 v3 v4 v5 vdd vss pump
-xwires_pump phi1 phi2 vout v1 v2 v3 v4 v5 vdd vss wires_pump
 
 * REGULATION
 xdivider vout tap vss divider

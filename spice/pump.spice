@@ -9,11 +9,13 @@
 * The midpoints of the series MIM stacks (midka, midkb and well_midk) have no DC path. A testbench
 * must set each to half its stack voltage by .ic, or the operating point fails.
 
-* The p-well to deep n-well junction is left out. The kit's pw2dn diode, like every kit diode with
-* series resistance, pulls its anode toward ground in ngspice (about 33 kOhm at 135 um2), and with
-* it in place the pump latched below ground at start-up. It would add about 50 fF a stage.
-* The deep n-well diodes keep their anode on vss, where that fault does no harm, and take their edge
-* as extra area because the kit's sidewall term stalls ngspice once the junction forward biases.
+* The well junctions carry no diode, because Magic's extraction of the drawn array gives no
+* diode for a well junction and LVS needs a partner for every device. The extracted netlist holds
+* each junction as a plain capacitor instead: about 40 fF from the deep n-well (wellk) to vss and
+* 8 fF from the p-well (stage input) to wellk. A run on this schematic has neither, and no run
+* shows a junction conducting. The kit's pw2dn diode is unusable here in any case: like every kit
+* diode with series resistance it pulls its anode toward ground in ngspice, and with it in place
+* the pump latched below ground at start-up.
 
 * STAGE 1
 xn1a fly1a fly1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* recharges the low flying node within the half period at ss_cold
@@ -29,7 +31,6 @@ xc1b1 fly1b phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc1b2 fly1b phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xcw11 well_mid1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* bulk capacitor, two units in series, 4.1 V each with the well at 8.2 V
 xcw12 well1 well_mid1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
-xdnw1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=1650 perim=0 ;* 600 um2 of deep n-well, its 100 um edge folded into the area
 
 * STAGE 2
 xn2a fly2a fly2b v1 v1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
@@ -45,7 +46,6 @@ xc2b1 fly2b phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc2b2 fly2b phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xcw21 well_mid2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 xcw22 well2 well_mid2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
-xdnw2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1650 perim=0 ;* as xdnw1
 
 * STAGE 3
 * From stage 3 up the flying capacitor holds more than 4.5 V at 2.0 V supply, so each branch is
@@ -76,7 +76,6 @@ xc3b7 fly3b mid3b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc3b8 fly3b mid3b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xcw31 well_mid3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 xcw32 well3 well_mid3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
-xdnw3 vss well3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1650 perim=0 ;* as xdnw1
 
 * STAGE 4
 xn4a fly4a fly4b v3 v3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
@@ -104,7 +103,6 @@ xc4b7 fly4b mid4b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc4b8 fly4b mid4b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xcw41 well_mid4 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 xcw42 well4 well_mid4 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
-xdnw4 vss well4 sky130_fd_pr__model__parasitic__diode_ps2dn area=1650 perim=0 ;* as xdnw1
 
 * STAGE 5
 xn5a fly5a fly5b v4 v4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
@@ -132,7 +130,6 @@ xc5b7 fly5b mid5b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc5b8 fly5b mid5b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xcw51 well_mid5 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 xcw52 well5 well_mid5 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
-xdnw5 vss well5 sky130_fd_pr__model__parasitic__diode_ps2dn area=1650 perim=0 ;* as xdnw1
 
 * STAGE 6
 xn6a fly6a fly6b v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
@@ -160,5 +157,4 @@ xc6b7 fly6b mid6b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc6b8 fly6b mid6b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xcw61 well_mid6 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 xcw62 well6 well_mid6 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
-xdnw6 vss well6 sky130_fd_pr__model__parasitic__diode_ps2dn area=1650 perim=0 ;* as xdnw1
 .ends

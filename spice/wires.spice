@@ -14,19 +14,6 @@ c_phi2 phi2 vss 115f
 c_phi12 phi1 phi2 50f
 .ends
 
-.subckt wires_pump phi1 phi2 vout v1 v2 v3 v4 v5 vdd vss
-* Met3 bottom plates to substrate, 0.035 fF/um2 under twenty 1 pF MIM units (506 um2 each) a phase.
-* The upper stacks of stages 3 to 6 put four more units (71 fF) on each internal midpoint, not modelled.
-c_phi1 phi1 vss 355f
-c_phi2 phi2 vss 355f
-c_vout vout vss 20f
-c_v1 v1 vss 20f ;* 100 um between stages
-c_v2 v2 vss 20f
-c_v3 v3 vss 20f
-c_v4 v4 vss 20f
-c_v5 v5 vss 20f
-.ends
-
 .subckt wires_divider vout tap vss
 c_tap tap vss 10f
 .ends
