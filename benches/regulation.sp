@@ -1,4 +1,4 @@
-alcove-lift regulation: enable, start-up, regulation, short disable, regulation, disable
+alcove-lift regulation: enable, start-up, regulation, disable
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
@@ -18,11 +18,11 @@ catest atest 0 30p
 ratest atest 0 100k
 
 * INPUTS
-* en rises at 1 us, drops for 1.5 us at 60 us (a short disable from regulation), and falls for good at 100 us.
+* en rises at 1 us and falls at 55 us. A quick re-enable is left to the restart run.
 .param test_on=0
 vclk clk_src 0 pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 60u {vccd} 60.005u 0 61.5u 0 61.505u {vccd} 100u {vccd} 100.005u 0)
+ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 55u {vccd} 55.005u 0)
 ren en_src en 1k
 vtest test_src 0 {vccd*test_on}
 rtest test_src test 1k
@@ -43,50 +43,30 @@ set num_threads=1
 * again with another step, so that every figure comes from a run whose divider stayed physical.
 let finished = 0
 foreach step 20n 13n 9n 17n 11n 7n
-  foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrb5.x0.t1
+  foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
   end
-  foreach node xdut.xdivider.xrb6.x0.t1 xdut.xdivider.xrb7.x0.t1 xdut.xdivider.xrb8.x0.t1 xdut.xdivider.xrt1.x0.t1 xdut.xdivider.xrt2.x0.t1
+  foreach node xdut.xdivider.xrt2.x0.t1 xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
   end
-  foreach node xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1 xdut.xdivider.xrt7.x0.t1
+  foreach node xdut.xdivider.xrt7.x0.t1 xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
   end
-  foreach node xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1 xdut.xdivider.xrt12.x0.t1
+  foreach node xdut.xdivider.xrt12.x0.t1 xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
   end
-  foreach node xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1 xdut.xdivider.xrt17.x0.t1
+  foreach node xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
   end
-  foreach node xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1 xdut.xdivider.xrt22.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt23.x0.t1 xdut.xdivider.xrt24.x0.t1 xdut.xdivider.xrt25.x0.t1 xdut.xdivider.xrt26.x0.t1 xdut.xdivider.xrt27.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt28.x0.t1 xdut.xdivider.xrt29.x0.t1 xdut.xdivider.xrt30.x0.t1 xdut.xdivider.xrt31.x0.t1 xdut.xdivider.xrt32.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt33.x0.t1 xdut.xdivider.xrt34.x0.t1 xdut.xdivider.xrt35.x0.t1 xdut.xdivider.xrt36.x0.t1 xdut.xdivider.xrt37.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt38.x0.t1 xdut.xdivider.xrt39.x0.t1 xdut.xdivider.xrt40.x0.t1 xdut.xdivider.xrt41.x0.t1 xdut.xdivider.xrt42.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  tran $step 120.5u
+  tran $step 75.5u
   let last = length(time) - 1
   let reached = time[last]
-  if reached > 120u
+  if reached > 75u
     let finished = 1
     break
   end
@@ -104,24 +84,58 @@ let half = v(vccd)[0]/2
 meas tran t_seven when v(vout)=7.0 rise=1
 let startup_us = (t_seven - 1.0025e-6)*1e6
 meas tran t_first_trip when v(trip)=$&half rise=1
-* Ripple, mean and current come from the first regulation, before the short disable, because
-* at disable the pump empties in under 0.3 us and the second start takes as long as the first.
-meas tran vmax max v(vout) from=$&t_first_trip to=100u
-meas tran vmin min v(vout) from=$&t_first_trip to=60u
-meas tran vavg avg v(vout) from=$&t_first_trip to=60u
-meas tran isupply avg i(vdd) from=$&t_first_trip to=60u
-meas tran iccd avg i(vccd) from=$&t_first_trip to=60u
-meas tran t_low when v(vout)=0.5 fall=1 td=100u
-let discharge_us = (t_low - 100.0025e-6)*1e6
+meas tran vmax max v(vout) from=$&t_first_trip to=55u
+meas tran vmin min v(vout) from=$&t_first_trip to=55u
+meas tran vavg avg v(vout) from=$&t_first_trip to=55u
+meas tran isupply avg i(vdd) from=$&t_first_trip to=55u
+meas tran iccd avg i(vccd) from=$&t_first_trip to=55u
+meas tran t_low when v(vout)=0.5 fall=1 td=55u
+let discharge_us = (t_low - 55.0025e-6)*1e6
 let idd_ua = -(isupply + iccd)*1e6
 
 * RESIDUAL CHARGE
 let residual_v = 0
 foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
-  meas tran level find v($node) at=120u
+  meas tran level find v($node) at=75u
   if level > residual_v
     let residual_v = level
   end
+end
+
+* WELL FORWARD BIAS
+* Each stage's p-well sits on the stage input and its deep n-well on wellk. The schematic has no
+* junction between them, so the largest p-well to deep n-well voltage of the whole run is reported,
+* or zero where no stage ever forward biases.
+let well_forward_v = 0
+let forward = vecmax(v(vdd) - v(xdut.xpump.well1))
+echo "well_forward_stage1_v = $&forward"
+if forward > well_forward_v
+  let well_forward_v = forward
+end
+let forward = vecmax(v(xdut.v1) - v(xdut.xpump.well2))
+echo "well_forward_stage2_v = $&forward"
+if forward > well_forward_v
+  let well_forward_v = forward
+end
+let forward = vecmax(v(xdut.v2) - v(xdut.xpump.well3))
+echo "well_forward_stage3_v = $&forward"
+if forward > well_forward_v
+  let well_forward_v = forward
+end
+let forward = vecmax(v(xdut.v3) - v(xdut.xpump.well4))
+echo "well_forward_stage4_v = $&forward"
+if forward > well_forward_v
+  let well_forward_v = forward
+end
+let forward = vecmax(v(xdut.v4) - v(xdut.xpump.well5))
+echo "well_forward_stage5_v = $&forward"
+if forward > well_forward_v
+  let well_forward_v = forward
+end
+let forward = vecmax(v(xdut.v5) - v(xdut.xpump.well6))
+echo "well_forward_stage6_v = $&forward"
+if forward > well_forward_v
+  let well_forward_v = forward
 end
 
 echo "startup_us = $&startup_us"
@@ -131,5 +145,6 @@ echo "vout_avg_v = $&vavg"
 echo "idd_ua = $&idd_ua"
 echo "discharge_us = $&discharge_us"
 echo "residual_v = $&residual_v"
+echo "well_forward_v = $&well_forward_v"
 .endc
 .end

@@ -6,16 +6,17 @@ xep enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT SWITCH
-* The strongest switch sits on vout, so vout falls first. Equal switches would drop v5 ahead of
-* vout, and stage 6, latched with its phases held, would see nearly vout across its gates.
-xsw_out vout enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* 12 pF from 8.1 V in about 1 us at ss_cold
+* Every node must fall at about the same rate, so that no stage is left with a large step in
+* either direction. With v5 left behind, the stage 6 input clamp would see v5 across its gate; with
+* vout left behind, the stage 6 switches would see vout across theirs. vout carries about three
+* times the capacitance of a pump node, hence three times the switch.
+xsw_out vout enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ;* 12.5 pF, three node switches
 
 * NODE SWITCHES
-* Each node switch drains its own stage (about 4 pF at up to 7 V) after vout has gone, because no
-* charge flows forward through a stage while the phases are held.
-xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ;* weak, so v5 lags vout
-xsw4 v4 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw3 v3 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw2 v2 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw1 v1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Equal switches on nodes of about 4 pF each, so the nodes fall together and keep their order.
+xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* one unit, the same L as xsw_out so the ratio holds at every corner
+xsw4 v4 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3 v3 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2 v2 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 v1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 
-# Restart run: enable, regulate, disable for 20 us, enable again, and compare the two
-# start-up times. The deck is the regulation bench with its en source replaced, on the kit
-# sections that signoff loads for the typical corner.
+# Restart run: enable, regulate, a 1.5 us disable and a warm re-enable, regulate, a 20 us
+# disable, and a cold restart whose start-up is compared with the first. The deck is the
+# regulation bench with its en source replaced, on the kit sections and cells that signoff
+# loads for the typical corner. Stress and well forward bias cover the whole run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -22,58 +23,94 @@ proc slurp {path} {
     return $text
 }
 
-# KIT HEADER
-if {[catch {exec signoff sim signoff/alcove_lift.toml trip --corner tt --samples 0 --out [file join $work header] 2>@1} output]} {
-    fail "no header run: $output"
-}
-set header_deck [glob -nocomplain [file join $work header spec trip tt run.sp]]
-if {$header_deck eq ""} { fail "no run.sp from the header run" }
+# KIT HEADER AND CELLS
+# The pump bench loads every cell but the buffer, and the buffer bench adds it. Both are taken
+# as signoff writes them, so a drawn cell comes in as its extracted netlist.
+set cells {}
 set header {}
-foreach line [split [slurp $header_deck] \n] {
-    if {[string match ".include cells.spice*" $line]} { break }
-    lappend header $line
+foreach bench_name {pump buffer} {
+    if {[catch {exec signoff sim signoff/alcove_lift.toml $bench_name --corner tt --samples 0 --out [file join $work $bench_name] 2>@1} output]} {
+        fail "no $bench_name run: $output"
+    }
+    set folder [file join $work $bench_name spec $bench_name tt]
+    if {![file exists [file join $folder run.sp]] || ![file exists [file join $folder cells.spice]]} {
+        fail "no run.sp or cells.spice from the $bench_name run"
+    }
+    if {$header eq ""} {
+        foreach line [split [slurp [file join $folder run.sp]] \n] {
+            if {[string match ".include cells.spice*" $line]} { break }
+            lappend header $line
+        }
+    }
+    set taking ""
+    foreach line [split [slurp [file join $folder cells.spice]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && ![dict exists $cells $name]} {
+            set taking $name
+            dict set cells $name {}
+        }
+        if {$taking ne ""} { dict append cells $taking "$line\n" }
+        if {[regexp -nocase {^\.ends} $line]} { set taking "" }
+    }
 }
+foreach cell {clockgen pump divider comparator discharge buffer} {
+    if {![dict exists $cells $cell]} { fail "cell $cell was not loaded" }
+}
+set handle [open [file join $work cells.spice] w]
+puts -nonewline $handle [join [dict values $cells] ""]
+close $handle
 
 # DECK
 set bench [slurp benches/regulation.sp]
-set en_old {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 60u {vccd} 60.005u 0 61.5u 0 61.505u {vccd} 100u {vccd} 100.005u 0)}
-set en_new {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 50u {vccd} 50.005u 0 70u 0 70.005u {vccd})}
+set en_old {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 55u {vccd} 55.005u 0)}
+set en_new {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 40u {vccd} 40.005u 0 41.5u 0 41.505u {vccd} 70u {vccd} 70.005u 0 90u 0 90.005u {vccd})}
 if {[string first $en_old $bench] < 0} { fail "the regulation bench's en source has changed" }
 set bench [string map [list $en_old $en_new] $bench]
 set control_start [string first ".control" $bench]
 set body [string range $bench 0 [expr {$control_start - 1}]]
 set body [regsub {^[^\n]*\n} $body ""]
 
-set deck [open [file join $work restart.sp] w]
+set deck [open [file join $work run.sp] w]
 puts $deck "alcove-lift restart run"
 puts $deck [join $header \n]
-foreach cell {clockgen pump divider comparator discharge buffer} {
-    puts $deck ".include [file join $root spice $cell.spice]"
-}
+puts $deck ".include cells.spice"
 puts $deck [string map [list "spice/" "[file join $root spice]/"] $body]
-# The false-state guard is taken from the regulation bench, run to 110 us here.
+# The false-state guard and the well forward measurement are taken from the regulation bench.
 set guard_start [string first "let finished = 0" $bench]
 set guard_end [string first "write stress.raw" $bench]
 if {$guard_start < 0 || $guard_end < 0} { fail "the regulation bench has no divider guard" }
 set guard [string range $bench $guard_start [expr {$guard_end - 1}]]
-set guard [string map {"tran $step 120.5u" "tran $step 110u" "if reached > 120u" "if reached > 109.5u"} $guard]
-puts $deck ".control\nset num_threads=1\n$guard"
+set guard [string map {"tran $step 75.5u" "tran $step 115u" "if reached > 75u" "if reached > 114.5u"} $guard]
+set wells_start [string first "* WELL FORWARD BIAS" $bench]
+set wells_end [string first "echo \"startup_us" $bench]
+if {$wells_start < 0 || $wells_end < 0} { fail "the regulation bench has no well forward measurement" }
+set wells [string range $bench $wells_start [expr {$wells_end - 1}]]
+puts $deck ".control\nset num_threads=1\n$guard\nwrite stress.raw\n$wells\necho \"well_forward_v = \$&well_forward_v\""
 puts $deck {let divider_max = 0
-foreach unit rb1 rb4 rb8 rt1 rt6 rt11 rt16 rt21 rt26 rt31 rt36 rt41 rt42
+foreach unit rb1 rb4 rt1 rt6 rt11 rt16 rt21
   let level = vecmax(abs(v(xdut.xdivider.x{$unit}.x0.t1)))
   if level > divider_max
     let divider_max = level
   end
 end
 meas tran t_first when v(vout)=7.0 rise=1
-meas tran t_low when v(vout)=0.5 fall=1 td=50u
-meas tran v_before find v(vout) at=69.9u
-meas tran t_second when v(vout)=7.0 rise=1 td=70u
+meas tran t_warm when v(vout)=7.0 rise=1 td=41.5u
+meas tran v_before find v(vout) at=89.9u
+meas tran t_second when v(vout)=7.0 rise=1 td=90u
 let first_us = (t_first - 1.0025e-6)*1e6
-let second_us = (t_second - 70.0025e-6)*1e6
+let warm_us = (t_warm - 41.5025e-6)*1e6
+let second_us = (t_second - 90.0025e-6)*1e6
+let residual_v = 0
+foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
+  meas tran level find v($node) at=89.9u
+  if level > residual_v
+    let residual_v = level
+  end
+end
 let change_pct = 100*(second_us - first_us)/first_us
 echo "divider_max_v = $&divider_max"
 echo "vout_before_restart_v = $&v_before"
+echo "residual_before_restart_v = $&residual_v"
+echo "warm_startup_us = $&warm_us"
 echo "first_startup_us = $&first_us"
 echo "second_startup_us = $&second_us"
 echo "change_pct = $&change_pct"
@@ -84,10 +121,10 @@ close $deck
 
 # RUN
 cd $work
-if {[catch {exec ngspice -b restart.sp >& restart.log}]} { fail "ngspice failed, see [file join $work restart.log]" }
+if {[catch {exec ngspice -b run.sp >& restart.log}]} { fail "ngspice failed, see [file join $work restart.log]" }
 set log [slurp restart.log]
 set figures {}
-foreach name {divider_max_v vout_before_restart_v first_startup_us second_startup_us change_pct} {
+foreach name {divider_max_v vout_before_restart_v residual_before_restart_v first_startup_us warm_startup_us second_startup_us change_pct well_forward_v} {
     if {![regexp "\n$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
         fail "no $name in [file join $work restart.log]"
     }
@@ -95,3 +132,8 @@ foreach name {divider_max_v vout_before_restart_v first_startup_us second_startu
 }
 if {[dict get $figures divider_max_v] > 9} { fail "the divider left its range, so this run is void" }
 dict for {name value} $figures { puts "$name = $value" }
+
+# STRESS
+set env(SIGNOFF_DIR) $work
+if {[catch {exec tclsh [file join $root tools stress.tcl] report 2>@1} output]} { fail "stress: $output" }
+puts $output
