@@ -2,10 +2,14 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: sim test signoff layout pex sweep-overlap selftest
+.PHONY: sim crossings test signoff layout pex sweep-overlap selftest
 
 sim:
 	tclsh tools/sim.tcl $(CORNER) $(VDD) $(TEMP)
+
+# shortest bench of each block at the supply, temperature and R/C crossings, outside CI
+crossings:
+	tclsh tools/crossings.tcl
 
 # own tests first, then every configuration in signoff/
 test:

@@ -73,19 +73,98 @@ divider's false state once and was run again with another step.
 Block crossings
 ---------------
 
-The shortest bench of each block was run once outside CI at the crossings that the
-specification's ranges allow. These runs used scratch decks that are not kept.
+The locked corners move supply, temperature, resistors and capacitors together with the
+transistors. We ran the shortest bench of each block once more, nominal and outside CI, at the
+crossings that the specification's ranges allow, from ``make crossings`` (tools/crossings.tcl).
+Every figure is on the schematic.
 
-- Crossing clocks: ss at 2.0 V gave rise and fall fractions of 0.489 and 0.509, ff at 1.6 V
-  gave 0.517 and 0.540, and resistor and capacitor corners crossed against the transistors
-  gave 0.48 to 0.565.
-- Test buffer: ff_hot and ff_cold at 1.6 V, ss_cold at 2.0 V with vccd 1.95 V, ss_hot at
-  2.0 V with vccd 1.6 V, and tt at 1.6 V and -40 C. The error stayed within 0.07 mV of its
-  corner value, phase margin between 74 and 86 degrees, and settling between 1.4 and 4.4 us.
-- Divider and comparator: not run at the crossings yet.
-- Pump: ratings at ff_hot and ff_cold with 2.0 V through start-up to 8.1 V. The highest
-  readings were a bulk MIM at 4.09 V, a deep n-well junction at 8.19 V reverse and 2.90 V gate
-  to source.
+=============  =================================================================
+Run            Conditions
+=============  =================================================================
+ss_cold_2v0    ss, resistors and capacitors high, -40 C, vdd 2.0 V, vccd 1.95 V
+ff_hot_1v6     ff, resistors and capacitors low, 85 C, vdd 1.6 V, vccd 1.6 V
+tt_split       tt, 27 C, vdd 2.0 V, vccd 1.6 V
+ss_hot_split   ss, resistors and capacitors high, 85 C, vdd 2.0 V, vccd 1.6 V
+ss_rc_low      ss, resistors and capacitors low, -40 C, vdd 1.6 V, vccd 1.6 V
+ff_rc_high     ff, resistors and capacitors high, 85 C, vdd 2.0 V, vccd 1.95 V
+=============  =================================================================
+
+The first four are locked corners with their supply and temperature set by
+``signoff sim signoff/alcove_lift.toml BENCH --corner CORNER --samples 0 --at ...``. The last
+two set resistors and capacitors against the transistors, which no locked corner does. For
+those the driver writes a copy of signoff/alcove_lift.toml with these two corners added under
+build/crossings/, checks it with ``signoff validate``, and runs the same cells and benches
+from it. The copy includes the locked limits, so signoff judges every row at these corners
+too. The driver also runs tt, ss_cold, ss_hot and ff_hot, so that each crossing stands beside
+its nearest locked corner from the same design. It fails when a run fails or a figure is
+missing.
+
+============  =======  =======  ===========  ======  ===========  =========  =========
+Run           Nearest  iout_ua  iout_low_ua  trip_v  trip_fast_v  rise_frac  fall_frac
+============  =======  =======  ===========  ======  ===========  =========  =========
+tt            locked   5.49     6.78         7.4688  7.3562       0.512      0.513
+ss_cold       locked   3.82     4.11         7.4693  7.3585       0.517      0.519
+ss_hot        locked   4.20     6.35         7.4692  7.3582       0.543      0.545
+ff_hot        locked   6.34     8.91         7.4685  7.3552       0.514      0.515
+ss_cold_2v0   ss_cold  7.46     7.41         7.4689  7.3561       0.489      0.489
+ff_hot_1v6    ff_hot   2.97     6.06         7.4687  7.3565       0.540      0.541
+tt_split      tt       7.38     8.89         7.4688  7.3564       0.500      0.501
+ss_hot_split  ss_hot   8.45     10.32        7.4690  7.3570       0.510      0.510
+ss_rc_low     ss_cold  2.75     3.18         7.4692  7.3587       0.525      0.528
+ff_rc_high    ff_hot   8.49     11.14        7.4687  7.3552       0.504      0.503
+============  =======  =======  ===========  ======  ===========  =========  =========
+
+============  =======  ============  ===============  =========  ========  ================
+Run           Nearest  discharge_us  residual_v (mV)  settle_us  error_mv  phase_margin_deg
+============  =======  ============  ===============  =========  ========  ================
+tt            locked   0.153         0.22             2.76       -0.011    80.6
+ss_cold       locked   0.213         0.23             5.94       -0.079    82.7
+ss_hot        locked   0.250         0.66             3.64       -0.036    84.9
+ff_hot        locked   0.125         0.22             1.39       0.024     77.5
+ss_cold_2v0   ss_cold  0.121         0.12             4.00       -0.011    83.1
+ff_hot_1v6    ff_hot   0.196         0.34             2.14       -0.026    77.3
+tt_split      tt       0.123         0.18             2.25       0.008     80.8
+ss_hot_split  ss_hot   0.151         0.35             2.50       0.015     85.5
+ss_rc_low     ss_cold  0.212         0.17             3.87       -0.080    74.2
+ff_rc_high    ff_hot   0.126         0.29             2.08       0.034     85.7
+============  =======  ============  ===============  =========  ========  ================
+
+Every row that judges a nominal figure is met at every crossing: pump current into 8.0 V, both
+crossing fractions, the buffer's phase margin and start-up, and the discharge bench's two rows.
+The points to note are these.
+
+- The lowest pump current into 8.0 V is 2.75 uA at ss_rc_low, 28% below ss_cold, which fits
+  the 21% smaller MIM units at cap low on the same slow switches. ff_hot_1v6 gives 2.97 uA.
+  Both stay well above the 1 uA limit.
+- The crossing fractions span 0.489 to 0.541, against 0.3 to 0.7.
+- The lowest phase margin is 74.2 deg at ss_rc_low, against 55 deg.
+- The trip point on the slow ramp moves by 0.4 mV at most from its nearest corner, and on the
+  fast ramp by 2.4 mV. ngspice drops the temperature coefficient of res_xhigh_po, so the trip
+  figures do not see the divider's temperature here.
+
+The discharge bench is new. It starts the pump, divider, comparator and discharge block from
+regulated levels at 8.1 V with the 10 pF and 2 nA load, drops en with clk held low, and reports
+the time to 0.5 V and the highest of vout and v1 to v5 20 us later. It takes about 4 s of CPU a
+run and runs in CI at every corner. At ss_hot it first left v5 at 0.94 V, because the pump's
+new input clamps hand each stage's well and flying charge down to the node below. The node
+switches of the discharge block were widened from 0.42 to 1.26 um, after which the highest node
+is 0.66 mV at ss_hot. The failure and its fix are recorded among the design failures ("Pump
+node held above 0.5 V after disable").
+
+Two runs of the driver on the committed design gave the same figures. They took 688 and 706 s
+of CPU, and 5 min 22 s and 5 min 40 s of wall time, two runs at a time. A run's CPU time,
+including under 1 s of signoff's own set-up, was 34 to 53 s for the pump bench, 9 to 14 s for
+trip, 4 to 8 s for crossing, 4 to 6 s for discharge, 3 to 5 s for buffer_startup and 2 to 4 s
+for buffer.
+
+These were not run at the crossings:
+
+- The regulation bench, the only whole-circuit run, at about 9.5 min a run. Start-up, ripple,
+  supply current and the device ratings are therefore judged at the locked corners alone.
+- Every mismatch run. The figures are nominal, so the trip sigma, the 200-seed crossing rows and
+  the test pin's 3-sigma error are not judged here. The nominal test pin error stays within
+  0.08 mV of zero.
+- iout_low_ua, trip_v and trip_fast_v have no nominal row and are recorded only.
 
 Bench run times
 ---------------

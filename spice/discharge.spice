@@ -12,10 +12,13 @@ xsw_out vout enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 
 * NODE SWITCHES
 * Each node switch drains its own stage (about 4 pF at up to 7 V) after vout has gone, because no
-* charge flows forward through a stage while the phases are held.
-xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ;* weak, so v5 lags vout
-xsw4 v4 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw3 v3 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw2 v2 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw1 v1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* charge flows forward through a stage while the phases are held. Once a stage's output falls
+* below its input, the pump's input clamp ties that stage's well to the input, and the well and
+* flying charge drain into the node below, so every switch carries more than its own stage. At 1.6 V, 85 C and slow devices a 0.42 um switch left
+* v5 at 0.94 V 20 us after disable, and three times that width empties every node in 6.6 us.
+xsw5 v5 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ;* still 25 times weaker than xsw_out, so v5 lags vout
+xsw4 v4 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsw3 v3 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsw2 v2 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsw1 v1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
 .ends

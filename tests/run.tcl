@@ -54,6 +54,49 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
         "expected $want_pct% at $want_device, got '$got_pct' at '$got_device' ($output)"
 }
 
+# DISCHARGE MEASUREMENT
+# The control section of the discharge bench runs on node waveforms given as sources. Each case
+# expects discharge_us and residual_v within 0.5%, or "none" where the figure must not be printed.
+set handle [open [file join $root benches discharge.sp]]
+set bench [read $handle]
+close $handle
+if {![regexp {\n(\.control\n.*?\n\.endc)\n} $bench -> measurement]} {
+    check discharge/control_section 0 "no control section in benches/discharge.sp"
+    set measurement ""
+}
+foreach case [lsort [glob -directory [file join $root tests cases discharge] -type d *]] {
+    if {$measurement eq ""} { break }
+    set name discharge/[file tail $case]
+    set work [file join [pwd] build tests $name]
+    file delete -force $work
+    file mkdir $work
+    set handle [open [file join $case waves.sp]]
+    set waves [read $handle]
+    close $handle
+    set handle [open [file join $work run.sp] w]
+    puts $handle "[string trimright $waves]\n$measurement\n.end"
+    close $handle
+    set expect [string trim [read [set handle [open [file join $case expect]]]]]
+    close $handle
+
+    cd $work
+    catch {exec ngspice -b run.sp 2>@1} output
+    cd $root
+    set ok 1
+    set got {}
+    foreach figure {discharge_us residual_v} want $expect {
+        set value none
+        regexp -line "^$figure = (\\S+)\\s*$" $output -> value
+        lappend got $value
+        if {$want eq "none"} {
+            if {$value ne "none"} { set ok 0 }
+        } elseif {![string is double -strict $value] || abs($value - $want) > 0.005 * abs($want)} {
+            set ok 0
+        }
+    }
+    check $name $ok "expected $expect, got $got"
+}
+
 # MAKE SIM ARGUMENTS
 # A corner, supply or temperature outside the specification is refused before anything runs.
 foreach {name arguments} {

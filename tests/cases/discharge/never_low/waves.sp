@@ -1,0 +1,7 @@
+discharge measurement: vout never falls, so no discharge time may be printed
+vout vout 0 8.1
+v1 v1 0 pwl(0 2.9 1u 0.01)
+v2 v2 0 pwl(0 3.9 1u 0.02)
+v3 v3 0 pwl(0 4.9 1u 0.03)
+v4 v4 0 pwl(0 6 1u 0.04)
+v5 v5 0 pwl(0 7 1u 0.05)
