@@ -2,7 +2,7 @@ alcove-lift regulation: enable, start-up, regulation, disable
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
-.option method=gear rshunt=1e15
+.option method=gear rshunt=1e15 reltol=2e-3
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -97,6 +97,55 @@ foreach case [lsort [glob -directory [file join $root tests cases discharge] -ty
     check $name $ok "expected $expect, got $got"
 }
 
+# WELL FORWARD BIAS
+# The regulation bench's own measurement, run on waveforms with known forward biases. A case
+# whose expectation is "fail" must end with an ngspice error and no figure.
+set handle [open [file join $root benches regulation.sp]]
+set bench [read $handle]
+close $handle
+set wells_start [string first "* WELL FORWARD BIAS" $bench]
+set wells_end [string first "echo \"startup_us" $bench]
+if {$wells_start < 0 || $wells_end < 0} {
+    check wells/measurement 0 "no well forward measurement in benches/regulation.sp"
+} else {
+    set wells [string range $bench $wells_start [expr {$wells_end - 1}]]
+    foreach case [lsort [glob -directory [file join $root tests cases wells] -type d *]] {
+        set name wells/[file tail $case]
+        set work [file join [pwd] build tests $name]
+        file delete -force $work
+        file mkdir $work
+        set handle [open [file join $case waves.sp]]
+        set waves [read $handle]
+        close $handle
+        set handle [open [file join $work run.sp] w]
+        puts $handle "[string trimright $waves]\n.control\nset num_threads=1\ntran 10n 6u\n$wells\necho \"well_forward_v = \$&well_forward_v\"\n.endc\n.end"
+        close $handle
+        set expect [string trim [read [set handle [open [file join $case expect]]]]]
+        close $handle
+        cd $work
+        catch {exec ngspice -b run.sp 2>@1} output
+        cd $root
+        set errors [regexp -nocase -line {^\s*error} $output]
+        set value none
+        regexp -line {^well_forward_v = (\S+)\s*$} $output -> value
+        if {$expect eq "fail"} {
+            check $name $errors "expected an ngspice error, got '$value'"
+        } else {
+            check $name [expr {!$errors && [string is double -strict $value] && abs($value - $expect) < 0.005}] \
+                "expected $expect V, got '$value'"
+        }
+    }
+}
+
+# SETTLED PUMP BOUND
+# 2 f C (7 vdd - vout) / 6 at ss_hot is 4.78 uA, the figure that the pump bench's share rests on.
+set status [catch {exec tclsh [file join $root tools settle.tcl] ideal 1.6 8.0 high} output]
+check settle/ideal_ss_hot [expr {$status == 0 && abs($output - 4.7787) < 0.001}] "got '$output'"
+set status [catch {exec tclsh [file join $root tools settle.tcl] ideal 2.0 8.0 low} output]
+check settle/ideal_ff [expr {$status == 0 && abs($output - 7.0400) < 0.001}] "got '$output'"
+set status [catch {exec tclsh [file join $root tools settle.tcl] nokit 2>@1} output]
+check settle/unknown_corner [expr {$status != 0}] "accepted an unknown corner: $output"
+
 # MAKE SIM ARGUMENTS
 # A corner, supply or temperature outside the specification is refused before anything runs.
 foreach {name arguments} {

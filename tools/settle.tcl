@@ -31,19 +31,21 @@ if {[llength $argv] == 4 && [lindex $argv 0] eq "ideal"} {
     puts [format %.4f [ideal_ua {*}[lrange $argv 1 end]]]
     exit 0
 }
-if {[llength $argv] != 1} {
-    puts stderr "usage: settle.tcl CORNER (tt, ss_cold, ss_hot, ff_cold or ff_hot)"
+if {[llength $argv] ni {1 2} || ([llength $argv] == 2 && [lindex $argv 1] ne "schematic")} {
+    puts stderr "usage: settle.tcl CORNER ?schematic? (CORNER one of tt, ss_cold, ss_hot, ff_cold, ff_hot)"
     exit 2
 }
-set corner [lindex $argv 0]
+lassign $argv corner view
+set flags [expr {$view eq "schematic" ? "--schematic" : ""}]
+set view [expr {$view eq "schematic" ? "schematic" : "as signoff/alcove_lift.toml sets it"}]
 set corners {tt {1.8 nom} ss_cold {1.6 high} ss_hot {1.6 high} ff_cold {2.0 low} ff_hot {2.0 low}}
 if {![dict exists $corners $corner]} { fail "unknown corner '$corner'" }
 lassign [dict get $corners $corner] vdd cap
 
 # SHORT RUN
-set work [file join $root build settle $corner]
+set work [file join $root build settle $corner[expr {$flags eq "" ? "" : "_schematic"}]]
 file delete -force $work
-if {[catch {exec signoff sim signoff/alcove_lift.toml pump --corner $corner --samples 0 --out $work 2>@1} output]} {
+if {[catch {exec signoff sim signoff/alcove_lift.toml pump --corner $corner --samples 0 --out $work {*}$flags 2>@1} output]} {
     fail "the pump bench failed: $output"
 }
 set run [file join $work spec pump $corner]
@@ -79,7 +81,7 @@ set divider_ua [expr {$divider_a * 1e6}]
 
 # FIGURES
 set ideal [ideal_ua $vdd 8.0 $cap]
-puts [format "corner %s, %.1f V, cap %s, schematic or extracted as signoff/alcove_lift.toml sets the pump" $corner $vdd $cap]
+puts [format "corner %s, %.1f V, cap %s, pump %s" $corner $vdd $cap $view]
 puts [format "iout_short_ua = %.4f" $short_ua]
 puts [format "iout_long_ua = %.4f" $long_ua]
 puts [format "change_pct = %.2f" [expr {100.0 * ($long_ua - $short_ua) / $short_ua}]]
