@@ -112,3 +112,74 @@ minutes on one thread against 2.5, and a trip seed 11 s against 3 s. The time go
 Newton iteration, and into the sub-ns phase edges. Both misses are listed in signoff/pending.
 Standalone runs of the regulation deck at tt took 8 min 45 s of CPU. One CI run (tt) met the
 divider's false state at 12.8 us and was run again with a 13 ns step.
+
+Comparator decisions and the time step
+--------------------------------------
+
+The trip bench's decisions used to depend on the simulator's step. Its strobe source now has
+corners every 0.5 ns from 202.5 to 209 ns of each 250 ns period, where the StrongARM
+regenerates at every corner, and every 2 ns from there to 229 ns, where a latch left near
+balance at ss_cold still diverges with a time constant near 3 ns. Each run stops once trip has
+risen. A slow-ramp trip before 1 us, within 50 mV of the ramp's start, voids the run. The
+cause, and the sweeps behind the spacing, are in the failure note "Trip bench decided against
+the tap". All figures here are from the schematic.
+
+We checked the bench against a scratch copy of itself with every step limit divided by ten
+(tran step 2 ns in place of 20 ns, and the strobe corners between 200 and 230 ns ten times as
+dense), run through a scratch configuration that differs from signoff/alcove_lift.toml only in
+the trip deck. Each pair below comes from
+``signoff sim CONFIG trip --corner CORNER --samples 0``, or ``--samples N`` for seeds 1 to N,
+with ``--at reference=1.25`` for the moved reference.
+
+================================  =========  ===============  ===============
+Run                               Step       trip_v (V)       trip_fast_v (V)
+================================  =========  ===============  ===============
+tt, reference 1.2 V               bench      7.4688           7.3563
+tt, reference 1.2 V               tenfold    7.4688           7.3563
+ss_cold, reference 1.2 V          bench      7.4694           7.3585
+ss_cold, reference 1.2 V          tenfold    7.4694           7.3586
+tt, reference 1.25 V              bench      7.7688           7.7561
+tt, reference 1.25 V              tenfold    7.7688           7.7561
+ss_cold, reference 1.25 V         bench      7.7693           7.7583
+ss_cold, reference 1.25 V         tenfold    7.7693           7.7583
+================================  =========  ===============  ===============
+
+Over seeds 1 to 18 at tt and 1 to 8 at ss_cold, the bench and the tenfold copy agreed within
+0.02 mV and 0.13 mV (tt) and 0.17 mV and 0.08 mV (ss_cold) on trip_v and trip_fast_v. The
+seeds that the earlier bench got wrong read as follows.
+
+===============  ======================  =====================  ==================
+Seed             Earlier bench (V)       Bench (V)              Tenfold (V)
+===============  ======================  =====================  ==================
+tt 11            7.3687                  7.4688                 7.4688
+tt 13            7.3686                  7.5188                 7.5188
+tt 16            7.3690                  7.4689                 7.4689
+tt 17            7.3691                  7.4188                 7.4188
+tt 18            7.3685                  7.4439                 7.4439
+===============  ======================  =====================  ==================
+
+The earlier bench (a 20 ns step and no strobe corners) read 7.3687 V and 7.9560 V at tt with
+the reference at 1.25 V, a tap-high decision with the tap about 65 mV low and a missed one.
+Over 40 seeds at tt it read trip_v 7.3685 to 7.5189 V with a sigma of 0.0469 V, and
+trip_fast_v 6.3552 to 7.5561 V. Seven slow readings near 7.369 V (seeds 11, 13, 16, 17, 18,
+35, 37) and two fast readings of 6.355 V (seeds 7 and 35) were false decisions. The bench now
+reads trip_v 7.4188 to 7.5189 V with a sigma of 0.0310 V, and trip_fast_v 7.3561 to 7.5561 V
+with a sigma of 0.0316 V. An intermediate bench with the 0.5 ns corners only read 7.4943 V for
+seed 2 at ss_cold, against 7.4699 V from the bench and 7.4701 V from the tenfold copy. That
+seed's decisive input lies within 0.4 mV of its threshold. The nominal figures at ss_hot
+(7.4692 and 7.3581 V), ff_cold (7.4685 and 7.3551 V) and ff_hot (7.4685 and 7.3552 V) did not
+move.
+
+CPU time of one run, from ``/usr/bin/time`` on ``signoff sim`` at ``--samples 0``, median of
+five runs that alternated between the two benches on the shared machine:
+
+=========  ===================  ===========
+Corner     Earlier bench (s)    Bench (s)
+=========  ===================  ===========
+tt         8.9                  7.6
+ss_cold    7.7                  8.0
+=========  ===================  ===========
+
+The 40 seeds at tt took 349 s of CPU before and 342 s after with two runs at once, 8.7 and 8.6
+s a seed. Readings on the same machine under other load ranged from 7.2 to 12.2 s a run. The
+tenfold copy takes about 55 s a run.
