@@ -68,6 +68,75 @@ foreach {name arguments} {
     check sim/$name [expr {$status != 0 && [string match "*allowed:*" $output] && ![string match "*running:*" $output]}] $output
 }
 
+# MAKE SIM PROGRESS
+source [file join $root tools progress.tcl]
+
+proc close_to {value want} {
+    expr {[string is double -strict $value] && abs($value - $want) <= 1e-9 * abs($want)}
+}
+
+foreach {name text want} {
+    micro       120.5u   1.205e-4
+    unit        70us     7e-5
+    mega        2meg     2e6
+    milli       2m       2e-3
+    exponent    1.0002E-05 1.0002e-5
+    bare_unit   10s      10
+} {
+    set status [catch {spice_value $text} value]
+    check progress/number_$name [expr {$status == 0 && [close_to $value $want]}] "'$text' read as $value, expected $want"
+}
+foreach {name text} {comma 1,2u empty {} suffix_only u} {
+    check progress/number_$name [catch {spice_value $text}] "accepted '$text'"
+}
+
+set slow "tran 20n 6.5u\nlet half = 0.9\ntran 20n 4.5u"
+set fast "tran 20n 4.5u\ntran 20n 6.5u"
+foreach {name deck want} [list \
+    regulation "* tran 1n 999u\n  tran \$step 120.5u\nwrite stress.raw" 1.205e-4 \
+    latest_last $slow 6.5e-6 \
+    latest_first $fast 6.5e-6 \
+    netlist ".tran 1n 70u" 7e-5] {
+    set status [catch {deck_end $deck} value]
+    check progress/end_$name [expr {$status == 0 && [close_to $value $want]}] "read $value, expected $want"
+}
+foreach {name deck} {no_tran "write stress.raw" variable_end "tran 20n \$end"} {
+    check progress/end_$name [catch {deck_end $deck}] "accepted a deck with no readable end"
+}
+
+foreach {name log want} {
+    rising    "progress: 5e-06 s\nstartup_us = 1\nprogress: 2.5e-05 s\n"  2.5e-5
+    restarted "progress: 2.5e-05 s\ndivider left its range\nprogress: 5e-06 s\n" 5e-6
+} {
+    set status [catch {log_progress $log} value]
+    check progress/log_$name [expr {$status == 0 && [close_to $value $want]}] "read $value, expected $want"
+}
+check progress/log_none [expr {[log_progress "startup_us = 22.5\n"] eq ""}] "found progress in a log without any"
+check progress/log_garbled [catch {log_progress "progress: 2.5x-05 s\n"}] "accepted a garbled progress line"
+
+# A line still being written is left for the next look.
+set work [file join [pwd] build tests progress]
+file delete -force $work
+file mkdir $work
+set log [file join $work run.log]
+set handle [open $log w]
+puts -nonewline $handle "Error: no such node\nprogress: 5e-06 s\nprog"
+close $handle
+lassign [follow_log $log 0] offset reached
+check progress/follow_first [expr {$offset == 38 && [close_to $reached 5e-6]}] "offset $offset, reached $reached"
+set handle [open $log a]
+puts -nonewline $handle "ress: 1e-05 s\nstartup_us = 22.5\n"
+close $handle
+lassign [follow_log $log $offset] offset reached
+check progress/follow_split_line [expr {[close_to $reached 1e-5] && $offset == [file size $log]}] "offset $offset, reached $reached"
+lassign [follow_log $log $offset] offset reached
+check progress/follow_nothing_new [expr {$reached eq "" && $offset == [file size $log]}] "offset $offset, reached $reached"
+check progress/follow_missing [expr {[follow_log [file join $work none.log] 0] eq {0 {}}}] "read a missing log"
+set handle [open $log a]
+puts $handle "progress: 1e-0x5 s"
+close $handle
+check progress/follow_garbled [catch {follow_log $log $offset}] "accepted a garbled progress line"
+
 # SUMMARY
 # A case listed in tests/misses is a known miss: it is printed and does not fail the run.
 set known {}

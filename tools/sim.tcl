@@ -33,29 +33,104 @@ switch -- $process {
 # RUN
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tools progress.tcl]
+set runs [file join build signoff alcove_lift.sim.regulation spec regulation]
+
+# The ratings row adds its own 2.0 V run, so the run asked for is found by its supply and
+# temperature. A folder older than this command is left over from an earlier run.
+proc find_run {runs vdd temp newer} {
+    foreach folder [glob -nocomplain -type d [file join $runs *]] {
+        set path [file join $folder run.sp]
+        if {![file exists $path] || [file mtime $path] < $newer} { continue }
+        set handle [open $path]
+        set deck [read $handle]
+        close $handle
+        if {[regexp {\n\.param vdd=(\S+)} $deck -> run_vdd] && [regexp {\n\.temp (\S+)} $deck -> run_temp]
+            && $run_vdd == $vdd && $run_temp == $temp} {
+            return [list $folder $deck]
+        }
+    }
+    return {}
+}
+
+proc elapsed {seconds} {
+    format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]
+}
+
+fconfigure stdout -buffering line
 set command [list signoff sim signoff/alcove_lift.toml regulation --corner $corner --samples 0 --at vdd=$vdd --at temp=$temp]
 puts "running: [join $command]"
-if {[catch {exec {*}$command 2>@1} output]} {
+set started [clock seconds]
+set pipe [open |[list {*}$command 2>@1] r]
+fconfigure $pipe -blocking 0
+
+# PROGRESS
+# ngspice's own progress lines are switched off under signoff, so simulated time comes from
+# "progress: TIME s" lines that a deck prints as its transient passes each mark. It is shown
+# every 5 us against the end read from the run's own deck, and the wall time every minute
+# while the deck has printed none.
+set output ""
+set run ""
+set log_offset 0
+set reached ""
+set end ""
+set shown 0.0
+set quiet_until [expr {$started + 60}]
+while {1} {
+    append output [read $pipe]
+    if {[eof $pipe]} { break }
+    after 2000
+    set now [clock seconds]
+    if {$run eq ""} {
+        set found [find_run $runs $vdd $temp $started]
+        if {$found eq ""} { continue }
+        lassign $found run deck
+        if {[catch {deck_end $deck} end]} {
+            puts "  run folder $run, end not read ($end)"
+            set end ""
+        } else {
+            puts [format "  run folder %s, simulated end %.1f us" $run [expr {$end * 1e6}]]
+        }
+    }
+    if {[catch {follow_log [file join $run run.log] $log_offset} followed]} {
+        puts "  unreadable progress line in [file join $run run.log] ($followed)"
+        set log_offset [file size [file join $run run.log]]
+    } else {
+        lassign $followed log_offset latest
+        if {$latest ne ""} { set reached $latest }
+    }
+    if {$reached eq ""} {
+        if {$now >= $quiet_until} {
+            puts "  [elapsed [expr {$now - $started}]]: running, no progress printed by the deck yet"
+            set quiet_until [expr {$now + 60}]
+        }
+        continue
+    }
+    if {$reached < $shown} {
+        puts "  [elapsed [expr {$now - $started}]]: the deck started its run again with another step"
+        set shown 0.0
+    }
+    if {$reached >= $shown + 5e-6} {
+        set shown [expr {floor($reached / 5e-6) * 5e-6}]
+        set line [format "  %s: simulated %.1f us" [elapsed [expr {$now - $started}]] [expr {$reached * 1e6}]]
+        if {$end ne ""} { append line [format " of %.1f us (%.0f%%)" [expr {$end * 1e6}] [expr {100 * $reached / $end}]] }
+        puts $line
+        set quiet_until [expr {$now + 60}]
+    }
+}
+fconfigure $pipe -blocking 1
+if {[catch {close $pipe}]} {
     puts $output
     puts stderr "make sim: the regulation bench failed"
     exit 1
 }
-# The ratings row adds its own 2.0 V run, so the run asked for is found by its supply and temperature.
-set run ""
-foreach folder [glob -nocomplain -type d [file join build signoff alcove_lift.sim.regulation spec regulation *]] {
-    set handle [open [file join $folder run.sp]]
-    set deck [read $handle]
-    close $handle
-    if {[regexp {\n\.param vdd=(\S+)} $deck -> run_vdd] && [regexp {\n\.temp (\S+)} $deck -> run_temp]
-        && $run_vdd == $vdd && $run_temp == $temp} {
-        set run $folder
-    }
-}
-if {$run eq ""} {
+set found [find_run $runs $vdd $temp $started]
+if {$found eq ""} {
     puts $output
     puts stderr "make sim: no run folder at $vdd V and $temp C"
     exit 1
 }
+set run [lindex $found 0]
 
 # FIGURES
 set handle [open [file join $run run.log]]
