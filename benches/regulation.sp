@@ -2,7 +2,7 @@ alcove-lift regulation: enable, start-up, regulation, disable
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
-.option method=gear rshunt=1e15 reltol=2e-3
+.option method=gear rshunt=1e15
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -19,8 +19,12 @@ ratest atest 0 100k
 
 * INPUTS
 * en rises at 1 us and falls at 55 us. A quick re-enable is left to the restart run.
+* The clock runs on for 5 us of the disable, long enough to show that the gate holds both phases,
+* and then stops, because its edges would set the step for the rest of the run. The second source
+* is the clock inverted from 60.2 us on, so the two cancel edge for edge.
 .param test_on=0
-vclk clk_src 0 pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
+vclk clk_src clk_stop pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
+vclk_stop clk_stop 0 pulse(0 {-vccd} 60.2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 55u {vccd} 55.005u 0)
 ren en_src en 1k
@@ -63,7 +67,18 @@ foreach step 20n 13n 9n 17n 11n 7n
     stop when v($node) > 20
     stop when v($node) < -5
   end
+  foreach mark 5u 10u 15u 20u 25u 30u 35u 40u 45u 50u 55u 60u 65u 70u
+    stop when time = $mark
+  end
   tran $step 75.5u
+  let reached = time[length(time) - 1]
+  let next = 5u
+  while abs(reached - next) < 1n
+    echo "progress: $&reached s"
+    resume
+    let reached = time[length(time) - 1]
+    let next = next + 5u
+  end
   let last = length(time) - 1
   let reached = time[last]
   if reached > 75u

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working by
 hand from the requirements and the plan. A second reading of the plan and the specification
-added the case listed as S1. Each case is kept here with the test or run that covers it.
+added the case listed as S1. The review of the first cut found the cases C1 to C6. Each case is kept here with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,56 @@ added the case listed as S1. Each case is kept here with the test or run that co
        is still near 5.7 V, and stage 6 sees about 5.7 V gate to source. The ratings figure
        left disable out.
      - medium
-     - The vout switch is the strong one and the node switches are weak, so vout falls first
-       and each node switch then drains its own stage.
-     - The regulation bench includes a 1.5 us disable from regulation and the final disable,
-       and stress_pct covers the whole run.
+     - The vout switch has three times a node switch for three times the capacitance, so
+       every node falls at about the same rate and no stage is left with a large step either way.
+     - stress_pct of the regulation bench covers the disable from regulation, and the restart
+       run's stress covers a 1.5 us disable and a warm re-enable.
+   * - C1
+     - CI took 32.6 minutes on 8 cores and 199 CPU minutes, over the 30-minute aim. Ten
+       regulation runs of 120 us took 880 to 1060 s each, and the 50 behavioural divider
+       units cost about half of every whole-circuit transient.
+     - medium
+     - Divider of 25 units of twice the length (same ratio and matching area). The regulation
+       run has one enable and ends 20 us after its disable (75.5 us), and the bench clock
+       stops 5 us into the disable. The lock runs the 2.0 V ratings run only where the corner's
+       supply is lower. The re-enable case moved to the restart run, with its stress measured
+       there.
+     - CPU and wall time of every bench from the CI run in doc/runs.rst.
+   * - C2
+     - The p-well to deep n-well junction was left out of the pump, which hid forward bias:
+       stage 6's p-well stood 0.90 V above its deep n-well after the short disable, and stage
+       1's 0.51 V at enable.
+     - high
+     - An input clamp on every stage (xv1 to xv6), a pMOS from the stage input to the well
+       gated by the stage output, holds the well at the input whenever the output is below it.
+       The discharge block lets every node fall at about the same rate, so the stage 6 clamp
+       never sees v5 across its gate.
+     - Regulation bench prints well_forward_v, held to 0.3 V by the project row well_forward.
+       Restart run (warm re-enable after 1.5 us) prints it too.
+   * - C3
+     - The pump bench read 99 to 100% of the ideal bound after 1 us of settling, and nothing
+       showed that it had settled.
+     - low
+     - None needed in the circuit.
+     - Settled pump run (tools/settle.tcl) ten times longer at tt and ss_hot in doc/runs.rst,
+       with the share of the ideal bound.
+   * - C4
+     - The block crossings ran on scratch decks that were not kept, and the divider and
+       comparator were not run there.
+     - medium
+     - make crossings runs every block's shortest bench at the crossings. It found the node
+       switches too weak for the clamped pump at ss_hot, now mended.
+     - make crossings, recorded in doc/runs.rst. Discharge bench rows discharge_block and
+       residual_block at every corner.
+   * - C5
+     - The StrongARM's decisions in the trip bench depended on the simulator's step (a false
+       tap-high decision with the tap 66 mV low on a 2 ns step).
+     - medium
+     - The trip bench's strobe source has breakpoints every 0.5 ns across the regeneration
+       and every 2 ns through the hold, and each ramp stops at the trip.
+     - Recorded runs with every step limit divided by ten at tt and ss_cold in doc/runs.rst.
+   * - C6
+     - make sim printed nothing for 12 minutes.
+     - low
+     - The regulation bench prints its simulated time every 5 us, and make sim shows it.
+     - Tests of the progress parser in tests/run.tcl.

@@ -30,7 +30,9 @@ fast figure to 0.2 V of vout.
 Fast corner with test mode on
 -----------------------------
 
-Regulation bench at ff_hot with the test buffer powered, from
+This run belongs to the first cut (a 50-unit divider, no input clamps in the pump, the earlier
+discharge switches) and was not repeated on the current design. Regulation bench at ff_hot with
+the test buffer powered, from
 ``signoff sim signoff/alcove_lift.toml regulation --corner ff_hot --samples 0 --at test_on=1``:
 
 ================  =======
@@ -69,6 +71,26 @@ asks for. vout and v1 to v5 are empty at the restart, so the charge that remains
 nodes that the discharge block does not reach: the stage wells with their bulk capacitors to
 vss and the flying capacitors. This is a listed miss in signoff/pending. The run met the
 divider's false state once and was run again with another step.
+
+Settled pump current
+--------------------
+
+The pump bench averages four clock periods after 1 us of settling from set initial voltages.
+``tclsh tools/settle.tcl CORNER schematic`` runs it as signoff does and then runs the same deck
+with ten times the settling and averaging (10 us and 20 us), with a probe source in series with
+the divider. The ideal bound is 2 f C (7 vdd - 8.0 V) / 6 with the kit's MIM at the corner, and
+the share adds the divider's draw to the pump current. On the schematic:
+
+=======  ============  ===========  ======  ============  =========  ==========  =========
+Corner   Bench (uA)    Long (uA)    Change  Divider (uA)  Ideal (uA)  Share bench Share long
+=======  ============  ===========  ======  ============  =========  ==========  =========
+tt       5.4926        5.4146       -1.42%  0.6302        6.1333     99.8%       98.6%
+ss_hot   4.2012        4.1639       -0.89%  0.5485        4.7787     99.4%       98.6%
+=======  ============  ===========  ======  ============  =========  ==========  =========
+
+At ss_hot the bench agrees with the long run within 1%. At tt it reads 1.4% high, so four
+periods after 1 us are not quite settled there. This is a listed miss in signoff/pending. The
+settled pump delivers 98.6% of the ideal bound at both corners.
 
 Block crossings
 ---------------
