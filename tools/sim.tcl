@@ -144,6 +144,7 @@ set labels {
     idd_ua       {supply current} uA
     discharge_us {discharge to 0.5 V} us
     residual_v   {highest pump node 20 us after disable} V
+    well_forward_v {largest p-well to deep n-well forward bias} V
 }
 puts "\nregulation on transistors (schematic), $corner process, $vdd V, $temp C"
 set missing 0
