@@ -65,6 +65,10 @@ set en_old {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 55u {vccd} 55.005u 0)}
 set en_new {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 40u {vccd} 40.005u 0 41.5u 0 41.505u {vccd} 70u {vccd} 70.005u 0 90u 0 90.005u {vccd})}
 if {[string first $en_old $bench] < 0} { fail "the regulation bench's en source has changed" }
 set bench [string map [list $en_old $en_new] $bench]
+# The clock runs to the end here, because en rises again after each disable.
+set stop_old {vclk_stop clk_stop 0 pulse(0 {-vccd} 60.2u 5n 5n 245n 500n)}
+if {[string first $stop_old $bench] < 0} { fail "the regulation bench's clock stop has changed" }
+set bench [string map [list $stop_old {vclk_stop clk_stop 0 0}] $bench]
 set control_start [string first ".control" $bench]
 set body [string range $bench 0 [expr {$control_start - 1}]]
 set body [regsub {^[^\n]*\n} $body ""]
