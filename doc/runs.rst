@@ -54,23 +54,29 @@ current includes the buffer and the 12 uA that it drives into the 100 kOhm pin l
 Restart
 -------
 
-From ``tclsh tools/restart.tcl``: the regulation deck at tt with en high at 1 us, low from
-50 to 70 us, and high again, on the schematic.
+From ``tclsh tools/restart.tcl``: the regulation deck at tt with en high at 1 us, a 1.5 us
+disable at 40 us and a warm re-enable, a 20 us disable from 70 to 90 us, and a cold restart, on
+the schematic, with the bench clock running throughout. The run took 692 s of CPU.
 
-=========================  =========
-Figure                     Value
-=========================  =========
-first start-up             22.53 us
-vout just before restart   7.7 uV
-second start-up            21.77 us
-change                     -3.4%
-=========================  =========
+=================================  =========
+Figure                             Value
+=================================  =========
+first start-up                     23.52 us
+start-up after the 1.5 us disable  22.53 us
+vout just before the restart       2.8 uV
+highest pump node at the restart   25 uV
+second start-up                    22.77 us
+change                             -3.2%
+well_forward_v, whole run          0.16 mV
+stress_pct, whole run              80.5% (a stage 6 MIM, 4.02 V)
+=================================  =========
 
-The second start-up is 3.4% faster than the first, against the 2% that the design review
-asks for. vout and v1 to v5 are empty at the restart, so the charge that remains must sit on
-nodes that the discharge block does not reach: the stage wells with their bulk capacitors to
-vss and the flying capacitors. This is a listed miss in signoff/pending. The run met the
-divider's false state once and was run again with another step.
+The warm re-enable after 1.5 us, moved here from the regulation bench, keeps every p-well below
+its deep n-well and every device within its rating. The second start-up is still 3.2% faster
+than the first, against the 2% that the design review asks for (3.4% before the input clamps
+and the new discharge switches). vout, v1 to v5 and the stage wells are empty at the restart,
+so the charge that remains sits on the flying capacitors, whose nodes the discharge block does
+not reach. This is a listed miss in signoff/pending.
 
 Settled pump current
 --------------------
