@@ -2,13 +2,17 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: sim test signoff layout layout-gds layout-plot pex sweep-overlap selftest
+.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
 
 sim:
 	tclsh tools/sim.tcl $(CORNER) $(VDD) $(TEMP)
+
+# shortest bench of each block at the supply, temperature and R/C crossings, outside CI
+crossings:
+	tclsh tools/crossings.tcl
 
 # own tests first, then every configuration in signoff/
 test: layout-gds

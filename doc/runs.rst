@@ -30,7 +30,9 @@ fast figure to 0.2 V of vout.
 Fast corner with test mode on
 -----------------------------
 
-Regulation bench at ff_hot with the test buffer powered, from
+This run belongs to the first cut (a 50-unit divider, no input clamps in the pump, the earlier
+discharge switches) and was not repeated on the current design. Regulation bench at ff_hot with
+the test buffer powered, from
 ``signoff sim signoff/alcove_lift.toml regulation --corner ff_hot --samples 0 --at test_on=1``:
 
 ================  =======
@@ -52,40 +54,145 @@ current includes the buffer and the 12 uA that it drives into the 100 kOhm pin l
 Restart
 -------
 
-From ``tclsh tools/restart.tcl``: the regulation deck at tt with en high at 1 us, low from
-50 to 70 us, and high again, on the schematic.
+From ``tclsh tools/restart.tcl``: the regulation deck at tt with en high at 1 us, a 1.5 us
+disable at 40 us and a warm re-enable, a 20 us disable from 70 to 90 us, and a cold restart, on
+the schematic, with the bench clock running throughout. The run took 692 s of CPU.
 
-=========================  =========
-Figure                     Value
-=========================  =========
-first start-up             22.53 us
-vout just before restart   7.7 uV
-second start-up            21.77 us
-change                     -3.4%
-=========================  =========
+=================================  =========
+Figure                             Value
+=================================  =========
+first start-up                     23.52 us
+start-up after the 1.5 us disable  22.53 us
+vout just before the restart       2.8 uV
+highest pump node at the restart   25 uV
+second start-up                    22.77 us
+change                             -3.2%
+well_forward_v, whole run          0.16 mV
+stress_pct, whole run              80.5% (a stage 6 MIM, 4.02 V)
+=================================  =========
 
-The second start-up is 3.4% faster than the first, against the 2% that the design review
-asks for. vout and v1 to v5 are empty at the restart, so the charge that remains must sit on
-nodes that the discharge block does not reach: the stage wells with their bulk capacitors to
-vss and the flying capacitors. This is a listed miss in signoff/pending. The run met the
-divider's false state once and was run again with another step.
+The warm re-enable after 1.5 us, moved here from the regulation bench, keeps every p-well below
+its deep n-well and every device within its rating. The second start-up is still 3.2% faster
+than the first, against the 2% that the design review asks for (3.4% before the input clamps
+and the new discharge switches). vout, v1 to v5 and the stage wells are empty at the restart,
+so the charge that remains sits on the flying capacitors, whose nodes the discharge block does
+not reach. This is a listed miss in signoff/pending.
+
+Settled pump current
+--------------------
+
+The pump bench averages four clock periods after 1 us of settling from set initial voltages.
+``tclsh tools/settle.tcl CORNER schematic`` runs it as signoff does and then runs the same deck
+with ten times the settling and averaging (10 us and 20 us), with a probe source in series with
+the divider. The ideal bound is 2 f C (7 vdd - 8.0 V) / 6 with the kit's MIM at the corner, and
+the share adds the divider's draw to the pump current. On the schematic:
+
+=======  ============  ===========  ======  ============  =========  ==========  =========
+Corner   Bench (uA)    Long (uA)    Change  Divider (uA)  Ideal (uA)  Share bench Share long
+=======  ============  ===========  ======  ============  =========  ==========  =========
+tt       5.4926        5.4146       -1.42%  0.6302        6.1333     99.8%       98.6%
+ss_hot   4.2012        4.1639       -0.89%  0.5485        4.7787     99.4%       98.6%
+=======  ============  ===========  ======  ============  =========  ==========  =========
+
+At ss_hot the bench agrees with the long run within 1%. At tt it reads 1.4% high, so four
+periods after 1 us are not quite settled there. This is a listed miss in signoff/pending. The
+settled pump delivers 98.6% of the ideal bound at both corners.
 
 Block crossings
 ---------------
 
-The shortest bench of each block was run once outside CI at the crossings that the
-specification's ranges allow. These runs used scratch decks that are not kept.
+The locked corners move supply, temperature, resistors and capacitors together with the
+transistors. We ran the shortest bench of each block once more, nominal and outside CI, at the
+crossings that the specification's ranges allow, from ``make crossings`` (tools/crossings.tcl).
+Every figure is on the schematic.
 
-- Crossing clocks: ss at 2.0 V gave rise and fall fractions of 0.489 and 0.509, ff at 1.6 V
-  gave 0.517 and 0.540, and resistor and capacitor corners crossed against the transistors
-  gave 0.48 to 0.565.
-- Test buffer: ff_hot and ff_cold at 1.6 V, ss_cold at 2.0 V with vccd 1.95 V, ss_hot at
-  2.0 V with vccd 1.6 V, and tt at 1.6 V and -40 C. The error stayed within 0.07 mV of its
-  corner value, phase margin between 74 and 86 degrees, and settling between 1.4 and 4.4 us.
-- Divider and comparator: not run at the crossings yet.
-- Pump: ratings at ff_hot and ff_cold with 2.0 V through start-up to 8.1 V. The highest
-  readings were a bulk MIM at 4.09 V, a deep n-well junction at 8.19 V reverse and 2.90 V gate
-  to source.
+=============  =================================================================
+Run            Conditions
+=============  =================================================================
+ss_cold_2v0    ss, resistors and capacitors high, -40 C, vdd 2.0 V, vccd 1.95 V
+ff_hot_1v6     ff, resistors and capacitors low, 85 C, vdd 1.6 V, vccd 1.6 V
+tt_split       tt, 27 C, vdd 2.0 V, vccd 1.6 V
+ss_hot_split   ss, resistors and capacitors high, 85 C, vdd 2.0 V, vccd 1.6 V
+ss_rc_low      ss, resistors and capacitors low, -40 C, vdd 1.6 V, vccd 1.6 V
+ff_rc_high     ff, resistors and capacitors high, 85 C, vdd 2.0 V, vccd 1.95 V
+=============  =================================================================
+
+The first four are locked corners with their supply and temperature set by
+``signoff sim signoff/alcove_lift.toml BENCH --corner CORNER --samples 0 --at ...``. The last
+two set resistors and capacitors against the transistors, which no locked corner does. For
+those the driver writes a copy of signoff/alcove_lift.toml with these two corners added under
+build/crossings/, checks it with ``signoff validate``, and runs the same cells and benches
+from it. The copy includes the locked limits, so signoff judges every row at these corners
+too. The driver also runs tt, ss_cold, ss_hot and ff_hot, so that each crossing stands beside
+its nearest locked corner from the same design. It fails when a run fails or a figure is
+missing.
+
+============  =======  =======  ===========  ======  ===========  =========  =========
+Run           Nearest  iout_ua  iout_low_ua  trip_v  trip_fast_v  rise_frac  fall_frac
+============  =======  =======  ===========  ======  ===========  =========  =========
+tt            locked   5.49     6.78         7.4688  7.3562       0.512      0.513
+ss_cold       locked   3.82     4.11         7.4693  7.3585       0.517      0.519
+ss_hot        locked   4.20     6.35         7.4692  7.3582       0.543      0.545
+ff_hot        locked   6.34     8.91         7.4685  7.3552       0.514      0.515
+ss_cold_2v0   ss_cold  7.46     7.41         7.4689  7.3561       0.489      0.489
+ff_hot_1v6    ff_hot   2.97     6.06         7.4687  7.3565       0.540      0.541
+tt_split      tt       7.38     8.89         7.4688  7.3564       0.500      0.501
+ss_hot_split  ss_hot   8.45     10.32        7.4690  7.3570       0.510      0.510
+ss_rc_low     ss_cold  2.75     3.18         7.4692  7.3587       0.525      0.528
+ff_rc_high    ff_hot   8.49     11.14        7.4687  7.3552       0.504      0.503
+============  =======  =======  ===========  ======  ===========  =========  =========
+
+============  =======  ============  ===============  =========  ========  ================
+Run           Nearest  discharge_us  residual_v (mV)  settle_us  error_mv  phase_margin_deg
+============  =======  ============  ===============  =========  ========  ================
+tt            locked   0.153         0.22             2.76       -0.011    80.6
+ss_cold       locked   0.213         0.23             5.94       -0.079    82.7
+ss_hot        locked   0.250         0.66             3.64       -0.036    84.9
+ff_hot        locked   0.125         0.22             1.39       0.024     77.5
+ss_cold_2v0   ss_cold  0.121         0.12             4.00       -0.011    83.1
+ff_hot_1v6    ff_hot   0.196         0.34             2.14       -0.026    77.3
+tt_split      tt       0.123         0.18             2.25       0.008     80.8
+ss_hot_split  ss_hot   0.151         0.35             2.50       0.015     85.5
+ss_rc_low     ss_cold  0.212         0.17             3.87       -0.080    74.2
+ff_rc_high    ff_hot   0.126         0.29             2.08       0.034     85.7
+============  =======  ============  ===============  =========  ========  ================
+
+Every row that judges a nominal figure is met at every crossing: pump current into 8.0 V, both
+crossing fractions, the buffer's phase margin and start-up, and the discharge bench's two rows.
+The points to note are these.
+
+- The lowest pump current into 8.0 V is 2.75 uA at ss_rc_low, 28% below ss_cold, which fits
+  the 21% smaller MIM units at cap low on the same slow switches. ff_hot_1v6 gives 2.97 uA.
+  Both stay well above the 1 uA limit.
+- The crossing fractions span 0.489 to 0.541, against 0.3 to 0.7.
+- The lowest phase margin is 74.2 deg at ss_rc_low, against 55 deg.
+- The trip point on the slow ramp moves by 0.4 mV at most from its nearest corner, and on the
+  fast ramp by 2.4 mV. ngspice drops the temperature coefficient of res_xhigh_po, so the trip
+  figures do not see the divider's temperature here.
+
+The discharge bench is new. It starts the pump, divider, comparator and discharge block from
+regulated levels at 8.1 V with the 10 pF and 2 nA load, drops en with clk held low, and reports
+the time to 0.5 V and the highest of vout and v1 to v5 20 us later. It takes about 4 s of CPU a
+run and runs in CI at every corner. At ss_hot it first left v5 at 0.94 V, because the pump's
+new input clamps hand each stage's well and flying charge down to the node below. The node
+switches of the discharge block were widened from 0.42 to 1.26 um, after which the highest node
+is 0.66 mV at ss_hot. The failure and its fix are recorded among the design failures ("Pump
+node held above 0.5 V after disable").
+
+Two runs of the driver on the committed design gave the same figures. They took 688 and 706 s
+of CPU, and 5 min 22 s and 5 min 40 s of wall time, two runs at a time. A run's CPU time,
+including under 1 s of signoff's own set-up, was 34 to 53 s for the pump bench, 9 to 14 s for
+trip, 4 to 8 s for crossing, 4 to 6 s for discharge, 3 to 5 s for buffer_startup and 2 to 4 s
+for buffer.
+
+These were not run at the crossings:
+
+- The regulation bench, the only whole-circuit run, at about 9.5 min a run. Start-up, ripple,
+  supply current and the device ratings are therefore judged at the locked corners alone.
+- Every mismatch run. The figures are nominal, so the trip sigma, the 200-seed crossing rows and
+  the test pin's 3-sigma error are not judged here. The nominal test pin error stays within
+  0.08 mV of zero.
+- iout_low_ua, trip_v and trip_fast_v have no nominal row and are recorded only.
 
 Bench run times
 ---------------
@@ -112,3 +219,74 @@ minutes on one thread against 2.5, and a trip seed 11 s against 3 s. The time go
 Newton iteration, and into the sub-ns phase edges. Both misses are listed in signoff/pending.
 Standalone runs of the regulation deck at tt took 8 min 45 s of CPU. One CI run (tt) met the
 divider's false state at 12.8 us and was run again with a 13 ns step.
+
+Comparator decisions and the time step
+--------------------------------------
+
+The trip bench's decisions used to depend on the simulator's step. Its strobe source now has
+corners every 0.5 ns from 202.5 to 209 ns of each 250 ns period, where the StrongARM
+regenerates at every corner, and every 2 ns from there to 229 ns, where a latch left near
+balance at ss_cold still diverges with a time constant near 3 ns. Each run stops once trip has
+risen. A slow-ramp trip before 1 us, within 50 mV of the ramp's start, voids the run. The
+cause, and the sweeps behind the spacing, are in the failure note "Trip bench decided against
+the tap". All figures here are from the schematic.
+
+We checked the bench against a scratch copy of itself with every step limit divided by ten
+(tran step 2 ns in place of 20 ns, and the strobe corners between 200 and 230 ns ten times as
+dense), run through a scratch configuration that differs from signoff/alcove_lift.toml only in
+the trip deck. Each pair below comes from
+``signoff sim CONFIG trip --corner CORNER --samples 0``, or ``--samples N`` for seeds 1 to N,
+with ``--at reference=1.25`` for the moved reference.
+
+================================  =========  ===============  ===============
+Run                               Step       trip_v (V)       trip_fast_v (V)
+================================  =========  ===============  ===============
+tt, reference 1.2 V               bench      7.4688           7.3563
+tt, reference 1.2 V               tenfold    7.4688           7.3563
+ss_cold, reference 1.2 V          bench      7.4694           7.3585
+ss_cold, reference 1.2 V          tenfold    7.4694           7.3586
+tt, reference 1.25 V              bench      7.7688           7.7561
+tt, reference 1.25 V              tenfold    7.7688           7.7561
+ss_cold, reference 1.25 V         bench      7.7693           7.7583
+ss_cold, reference 1.25 V         tenfold    7.7693           7.7583
+================================  =========  ===============  ===============
+
+Over seeds 1 to 18 at tt and 1 to 8 at ss_cold, the bench and the tenfold copy agreed within
+0.02 mV and 0.13 mV (tt) and 0.17 mV and 0.08 mV (ss_cold) on trip_v and trip_fast_v. The
+seeds that the earlier bench got wrong read as follows.
+
+===============  ======================  =====================  ==================
+Seed             Earlier bench (V)       Bench (V)              Tenfold (V)
+===============  ======================  =====================  ==================
+tt 11            7.3687                  7.4688                 7.4688
+tt 13            7.3686                  7.5188                 7.5188
+tt 16            7.3690                  7.4689                 7.4689
+tt 17            7.3691                  7.4188                 7.4188
+tt 18            7.3685                  7.4439                 7.4439
+===============  ======================  =====================  ==================
+
+The earlier bench (a 20 ns step and no strobe corners) read 7.3687 V and 7.9560 V at tt with
+the reference at 1.25 V, a tap-high decision with the tap about 65 mV low and a missed one.
+Over 40 seeds at tt it read trip_v 7.3685 to 7.5189 V with a sigma of 0.0469 V, and
+trip_fast_v 6.3552 to 7.5561 V. Seven slow readings near 7.369 V (seeds 11, 13, 16, 17, 18,
+35, 37) and two fast readings of 6.355 V (seeds 7 and 35) were false decisions. The bench now
+reads trip_v 7.4188 to 7.5189 V with a sigma of 0.0310 V, and trip_fast_v 7.3561 to 7.5561 V
+with a sigma of 0.0316 V. An intermediate bench with the 0.5 ns corners only read 7.4943 V for
+seed 2 at ss_cold, against 7.4699 V from the bench and 7.4701 V from the tenfold copy. That
+seed's decisive input lies within 0.4 mV of its threshold. The nominal figures at ss_hot
+(7.4692 and 7.3581 V), ff_cold (7.4685 and 7.3551 V) and ff_hot (7.4685 and 7.3552 V) did not
+move.
+
+CPU time of one run, from ``/usr/bin/time`` on ``signoff sim`` at ``--samples 0``, median of
+five runs that alternated between the two benches on the shared machine:
+
+=========  ===================  ===========
+Corner     Earlier bench (s)    Bench (s)
+=========  ===================  ===========
+tt         8.9                  7.6
+ss_cold    7.7                  8.0
+=========  ===================  ===========
+
+The 40 seeds at tt took 349 s of CPU before and 342 s after with two runs at once, 8.7 and 8.6
+s a seed. Readings on the same machine under other load ranged from 7.2 to 12.2 s a run. The
+tenfold copy takes about 55 s a run.

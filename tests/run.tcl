@@ -54,6 +54,98 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
         "expected $want_pct% at $want_device, got '$got_pct' at '$got_device' ($output)"
 }
 
+# DISCHARGE MEASUREMENT
+# The control section of the discharge bench runs on node waveforms given as sources. Each case
+# expects discharge_us and residual_v within 0.5%, or "none" where the figure must not be printed.
+set handle [open [file join $root benches discharge.sp]]
+set bench [read $handle]
+close $handle
+if {![regexp {\n(\.control\n.*?\n\.endc)\n} $bench -> measurement]} {
+    check discharge/control_section 0 "no control section in benches/discharge.sp"
+    set measurement ""
+}
+foreach case [lsort [glob -directory [file join $root tests cases discharge] -type d *]] {
+    if {$measurement eq ""} { break }
+    set name discharge/[file tail $case]
+    set work [file join [pwd] build tests $name]
+    file delete -force $work
+    file mkdir $work
+    set handle [open [file join $case waves.sp]]
+    set waves [read $handle]
+    close $handle
+    set handle [open [file join $work run.sp] w]
+    puts $handle "[string trimright $waves]\n$measurement\n.end"
+    close $handle
+    set expect [string trim [read [set handle [open [file join $case expect]]]]]
+    close $handle
+
+    cd $work
+    catch {exec ngspice -b run.sp 2>@1} output
+    cd $root
+    set ok 1
+    set got {}
+    foreach figure {discharge_us residual_v} want $expect {
+        set value none
+        regexp -line "^$figure = (\\S+)\\s*$" $output -> value
+        lappend got $value
+        if {$want eq "none"} {
+            if {$value ne "none"} { set ok 0 }
+        } elseif {![string is double -strict $value] || abs($value - $want) > 0.005 * abs($want)} {
+            set ok 0
+        }
+    }
+    check $name $ok "expected $expect, got $got"
+}
+
+# WELL FORWARD BIAS
+# The regulation bench's own measurement, run on waveforms with known forward biases. A case
+# whose expectation is "fail" must end with an ngspice error and no figure.
+set handle [open [file join $root benches regulation.sp]]
+set bench [read $handle]
+close $handle
+set wells_start [string first "* WELL FORWARD BIAS" $bench]
+set wells_end [string first "echo \"startup_us" $bench]
+if {$wells_start < 0 || $wells_end < 0} {
+    check wells/measurement 0 "no well forward measurement in benches/regulation.sp"
+} else {
+    set wells [string range $bench $wells_start [expr {$wells_end - 1}]]
+    foreach case [lsort [glob -directory [file join $root tests cases wells] -type d *]] {
+        set name wells/[file tail $case]
+        set work [file join [pwd] build tests $name]
+        file delete -force $work
+        file mkdir $work
+        set handle [open [file join $case waves.sp]]
+        set waves [read $handle]
+        close $handle
+        set handle [open [file join $work run.sp] w]
+        puts $handle "[string trimright $waves]\n.control\nset num_threads=1\ntran 10n 6u\n$wells\necho \"well_forward_v = \$&well_forward_v\"\n.endc\n.end"
+        close $handle
+        set expect [string trim [read [set handle [open [file join $case expect]]]]]
+        close $handle
+        cd $work
+        catch {exec ngspice -b run.sp 2>@1} output
+        cd $root
+        set errors [regexp -nocase -line {^\s*error} $output]
+        set value none
+        regexp -line {^well_forward_v = (\S+)\s*$} $output -> value
+        if {$expect eq "fail"} {
+            check $name $errors "expected an ngspice error, got '$value'"
+        } else {
+            check $name [expr {!$errors && [string is double -strict $value] && abs($value - $expect) < 0.005}] \
+                "expected $expect V, got '$value'"
+        }
+    }
+}
+
+# SETTLED PUMP BOUND
+# 2 f C (7 vdd - vout) / 6 at ss_hot is 4.78 uA, the figure that the pump bench's share rests on.
+set status [catch {exec tclsh [file join $root tools settle.tcl] ideal 1.6 8.0 high} output]
+check settle/ideal_ss_hot [expr {$status == 0 && abs($output - 4.7787) < 0.001}] "got '$output'"
+set status [catch {exec tclsh [file join $root tools settle.tcl] ideal 2.0 8.0 low} output]
+check settle/ideal_ff [expr {$status == 0 && abs($output - 7.0400) < 0.001}] "got '$output'"
+set status [catch {exec tclsh [file join $root tools settle.tcl] nokit 2>@1} output]
+check settle/unknown_corner [expr {$status != 0}] "accepted an unknown corner: $output"
+
 # MAKE SIM ARGUMENTS
 # A corner, supply or temperature outside the specification is refused before anything runs.
 foreach {name arguments} {
@@ -67,6 +159,75 @@ foreach {name arguments} {
     set status [catch {exec tclsh [file join $root tools sim.tcl] {*}$arguments 2>@1} output]
     check sim/$name [expr {$status != 0 && [string match "*allowed:*" $output] && ![string match "*running:*" $output]}] $output
 }
+
+# MAKE SIM PROGRESS
+source [file join $root tools progress.tcl]
+
+proc close_to {value want} {
+    expr {[string is double -strict $value] && abs($value - $want) <= 1e-9 * abs($want)}
+}
+
+foreach {name text want} {
+    micro       120.5u   1.205e-4
+    unit        70us     7e-5
+    mega        2meg     2e6
+    milli       2m       2e-3
+    exponent    1.0002E-05 1.0002e-5
+    bare_unit   10s      10
+} {
+    set status [catch {spice_value $text} value]
+    check progress/number_$name [expr {$status == 0 && [close_to $value $want]}] "'$text' read as $value, expected $want"
+}
+foreach {name text} {comma 1,2u empty {} suffix_only u} {
+    check progress/number_$name [catch {spice_value $text}] "accepted '$text'"
+}
+
+set slow "tran 20n 6.5u\nlet half = 0.9\ntran 20n 4.5u"
+set fast "tran 20n 4.5u\ntran 20n 6.5u"
+foreach {name deck want} [list \
+    regulation "* tran 1n 999u\n  tran \$step 120.5u\nwrite stress.raw" 1.205e-4 \
+    latest_last $slow 6.5e-6 \
+    latest_first $fast 6.5e-6 \
+    netlist ".tran 1n 70u" 7e-5] {
+    set status [catch {deck_end $deck} value]
+    check progress/end_$name [expr {$status == 0 && [close_to $value $want]}] "read $value, expected $want"
+}
+foreach {name deck} {no_tran "write stress.raw" variable_end "tran 20n \$end"} {
+    check progress/end_$name [catch {deck_end $deck}] "accepted a deck with no readable end"
+}
+
+foreach {name log want} {
+    rising    "progress: 5e-06 s\nstartup_us = 1\nprogress: 2.5e-05 s\n"  2.5e-5
+    restarted "progress: 2.5e-05 s\ndivider left its range\nprogress: 5e-06 s\n" 5e-6
+} {
+    set status [catch {log_progress $log} value]
+    check progress/log_$name [expr {$status == 0 && [close_to $value $want]}] "read $value, expected $want"
+}
+check progress/log_none [expr {[log_progress "startup_us = 22.5\n"] eq ""}] "found progress in a log without any"
+check progress/log_garbled [catch {log_progress "progress: 2.5x-05 s\n"}] "accepted a garbled progress line"
+
+# A line still being written is left for the next look.
+set work [file join [pwd] build tests progress]
+file delete -force $work
+file mkdir $work
+set log [file join $work run.log]
+set handle [open $log w]
+puts -nonewline $handle "Error: no such node\nprogress: 5e-06 s\nprog"
+close $handle
+lassign [follow_log $log 0] offset reached
+check progress/follow_first [expr {$offset == 38 && [close_to $reached 5e-6]}] "offset $offset, reached $reached"
+set handle [open $log a]
+puts -nonewline $handle "ress: 1e-05 s\nstartup_us = 22.5\n"
+close $handle
+lassign [follow_log $log $offset] offset reached
+check progress/follow_split_line [expr {[close_to $reached 1e-5] && $offset == [file size $log]}] "offset $offset, reached $reached"
+lassign [follow_log $log $offset] offset reached
+check progress/follow_nothing_new [expr {$reached eq "" && $offset == [file size $log]}] "offset $offset, reached $reached"
+check progress/follow_missing [expr {[follow_log [file join $work none.log] 0] eq {0 {}}}] "read a missing log"
+set handle [open $log a]
+puts $handle "progress: 1e-0x5 s"
+close $handle
+check progress/follow_garbled [catch {follow_log $log $offset}] "accepted a garbled progress line"
 
 # SUMMARY
 # A case listed in tests/misses is a known miss: it is printed and does not fail the run.
