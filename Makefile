@@ -52,6 +52,10 @@ layout: layout-gds
 layout-plot: layout-gds
 	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT)/pump.gds -rd png=doc/plots/pump_layout.png
 
-pex sweep-overlap selftest:
+# pump and regulation benches at one corner on the extracted pump, beside the schematic
+pex: layout-gds
+	tclsh tools/pex.tcl $(CORNER)
+
+sweep-overlap selftest:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

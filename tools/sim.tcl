@@ -146,7 +146,7 @@ set labels {
     residual_v   {highest pump node 20 us after disable} V
     well_forward_v {largest p-well to deep n-well forward bias} V
 }
-puts "\nregulation on transistors (schematic), $corner process, $vdd V, $temp C"
+puts "\nregulation on transistors (extracted pump array, other blocks schematic), $corner process, $vdd V, $temp C"
 set missing 0
 foreach {figure label unit} $labels {
     if {[regexp "\n$figure = (\\S+)" $log -> value]} {
