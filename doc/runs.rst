@@ -197,28 +197,34 @@ These were not run at the crossings:
 Bench run times
 ---------------
 
-Times come from the CI run of `signoff run signoff/alcove_lift.toml` on 8 cores, one ngspice
-thread a run, read from the start and end of each run folder (1 s resolution). With every
-core busy, a run's wall time is close to its CPU time. The whole sign-off took 18.2 minutes
-of wall time and 110 minutes of CPU.
+Times come from one run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, one
+ngspice thread a run. The whole of CI took 813 s of wall time (13.6 minutes) and 6146 s of CPU
+(102.4 minutes, from ``/usr/bin/time`` around ``.ci/run``), against the aim of 25 minutes and
+100 CPU minutes. A run's time is read from the start and end of its folder (1 s resolution), and
+with every core busy it is close to its CPU time.
 
-==============  =====  ==============  =============  ===========
-Bench           Runs   Mean a run (s)  Most (s)       Budget (s)
-==============  =====  ==============  =============  ===========
-regulation      10     570             608            150
-pump            5      35              44
-trip            45     11              13             3 a seed
-crossing        405    2               3              3 a seed
-buffer          205    under 1         2              3 a seed
-buffer_startup  5      2               2
-==============  =====  ==============  =============  ===========
+=====================  =====  ==============  ========  ==============
+Bench                  Runs   Mean a run (s)  Most (s)  Sum (CPU min)
+=====================  =====  ==============  ========  ==============
+regulation             8      460             502       61.3
+crossing               405    3.5             6.2       23.6
+trip                   45     8.6             12.6      6.5
+pump                   5      48              52        4.0
+pump (signoff/pump)    5      40              42        3.3
+buffer                 205    0.9             2.1       3.0
+discharge              5      2.7             3.1       0.2
+buffer_startup         5      2.1             2.7       0.2
+=====================  =====  ==============  ========  ==============
 
-Two budgets of the design review are missed. A whole-circuit transient takes about 9.5
-minutes on one thread against 2.5, and a trip seed 11 s against 3 s. The time goes into the
-50 res_xhigh_po units of the divider, whose behavioural body costs about 0.5 ms of every
-Newton iteration, and into the sub-ns phase edges. Both misses are listed in signoff/pending.
-Standalone runs of the regulation deck at tt took 8 min 45 s of CPU. One CI run (tt) met the
-divider's false state at 12.8 us and was run again with a 13 ns step.
+The pump configuration's DRC took 49 s, LVS 8 s and extraction 7 s, and its layout fault 6 s.
+The buffer fault took 2 s. The regulation run is 75.5 us long. Its cost fell from about 900 s a
+run in the first cut to 460 s, by the 25-unit divider, one enable in place of two, and a bench
+clock that stops 5 us into the disable. Each of its runs still misses the design review's 2.5
+minutes, and the whole run misses the 100 CPU minutes by 2.4 minutes. Both misses are listed in
+signoff/pending. A scratch run of 12 us at tt with the divider units replaced by plain resistors
+took 50 s of analysis against 82 s, so the kit's behavioural resistor body still costs about 40%
+of a whole-circuit transient. A scratch run with reltol 2e-3 was 38% faster but let the
+comparator trip early at 9.7 us with vout near 3.5 V, so the default tolerance stays.
 
 Comparator decisions and the time step
 --------------------------------------

@@ -57,7 +57,8 @@ bench run times) are in doc/runs.rst.
 
 ![vout at tt](doc/plots/vout_tt.png)
 
-vout over the regulation bench at tt, 1.8 V and 27 C, on the schematic, written by
+vout over the regulation bench at tt, 1.8 V and 27 C, on the schematic of the first cut (before
+the input clamps, the 25-unit divider and the drawn pump, with the earlier bench timing), written by
 `make sim`: start-up, regulation, a 1.5 us disable at 60 us and a second start, and the final
 disable at 100 us.
 
@@ -87,8 +88,12 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make crossings` | shortest bench of each block, nominal, at supply, temperature and resistor and capacitor corners crossed against the locked corners, beside the nearest locked corner (outside CI, about 5.5 minutes on two cores, recorded in doc/runs.rst) |
 | `make test` | the test command: the project's own tests, then `signoff run` on every configuration in signoff/ |
 
-`make layout`, `make pex`, `make sweep-overlap` and `make selftest` are not built yet. They
-stop with an error and are listed in signoff/pending.
+| `make layout` | draws the pump array in Magic from the kit's device generators (layout/pump.tcl), runs Magic's DRC, KLayout's DRC and netgen LVS against spice/pump.spice, and extracts capacitance. Build output goes to build/layout/ |
+| `make layout-plot` | writes doc/plots/pump_layout.png from the drawn array |
+| `make pex CORNER=tt` | pump and regulation benches at one corner on the extracted pump and on the schematic, each figure beside its schematic value |
+
+`make sweep-overlap` and `make selftest` are not built yet. They stop with an error and are
+listed in signoff/pending.
 
 ## Sign-off
 
