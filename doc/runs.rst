@@ -98,6 +98,10 @@ At ss_hot the bench agrees with the long run within 1%. At tt it reads 1.4% high
 periods after 1 us are not quite settled there. This is a listed miss in signoff/pending. The
 settled pump delivers 98.6% of the ideal bound at both corners.
 
+On the extracted pump the ten-times run was not made, for lack of time. The CI run's pump bench
+on the extracted array read 3.767 uA (ss_cold) to 6.523 uA across the five corners. Its share of
+the ideal bound on the extracted pump is still to be recorded, and is listed in signoff/pending.
+
 Block crossings
 ---------------
 

@@ -22,38 +22,49 @@ tap to a test pin for a production tester.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alcove_lift.toml` in CI, on the
-schematic (no layout is drawn yet), at the five locked corners: tt (1.8 V, 27 C), ss_cold and
-ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high), ff_cold and ff_hot (2.0 V, -40
-and 85 C, low). Worst is the figure nearest its limit, and Where names the run that set it.
+Every figure below comes from one CI run of `signoff run` on signoff/alcove_lift.toml and
+signoff/pump.toml, at the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40
+and 85 C, resistors and capacitors high), ff_cold and ff_hot (2.0 V, -40 and 85 C, low). The pump
+array is drawn, so every bench that holds the pump (regulation, pump, crossing, discharge) runs on
+its extracted netlist, with the other blocks on the schematic. The trip and buffer benches hold
+no pump and run on the schematic. Worst is the figure nearest its limit, and Where names the run
+that set it.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| Regulated output, mean, typical | 6.9 to 8.1 V | 7.512 V | tt | 7.512 V |
-| Regulated output, mean | 6.9 to 8.1 V | 7.491 V to 7.531 V | every corner | |
-| Start-up to 7.0 V, 10 pF and 2 nA | at most 80 us | 35.8 us | ss_cold | 17.0 us |
-| Regulated output, lowest, ripple included | at least 6.9 V | 7.276 V | ss_hot | 7.440 V |
-| Regulated output, highest, first trip included | at most 8.1 V | 7.664 V | ff_hot | 7.534 V |
-| Trip point sigma, comparator and divider mismatch | at most 0.2 V | 0.052 V | tt, 40 seeds | |
-| Lowest output less 3 sigma of the trip | at least 6.9 V | 7.119 V | goal | |
-| Highest output plus 3 sigma of the trip | at most 8.1 V | 7.821 V | goal | |
-| Supply current, regulated, test mode off | at most 40 uA | 18.8 uA | tt | |
-| Output below 0.5 V after disable | at most 20 us | 0.25 us | ss_hot | 0.10 us |
-| Highest pump node 20 us after disable (project row) | at most 0.5 V | 4.5 mV | ss_hot | 0.3 mV |
-| Device voltage against kit rating, 2.0 V, whole run | at most 100% | 85% (a stage 6 MIM) | ff_hot | 82.2% |
-| Pump current into 8.0 V beyond the divider | at least 1 uA | 3.82 uA | ss_cold | 6.34 uA |
-| Crossing, phi1 rising and phi2 falling, share of vdd | 0.3 to 0.7 | 0.543 | ss_hot | 0.489 |
-| Crossing, phi1 falling and phi2 rising, share of vdd | 0.3 to 0.7 | 0.544 | ss_hot | 0.490 |
-| Crossing, rising, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.547 | 85 C, seed 28 | 0.503 |
-| Crossing, falling, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.548 | 85 C, seed 110 | 0.506 |
-| Test pin error, mean and 3 sigma, 40 seeds | -20 to 20 mV | -4.57 mV | ss_hot | |
+| Regulated output, mean, typical | 6.9 to 8.1 V | 7.508 V | tt | 7.508 V |
+| Regulated output, mean | 6.9 to 8.1 V | 7.490 V to 7.530 V | every corner | |
+| Start-up to 7.0 V, 10 pF and 2 nA | at most 80 us | 35.1 us | ss_cold | 18.0 us |
+| Regulated output, lowest, ripple included | at least 6.9 V | 7.406 V | ss_hot | 7.437 V |
+| Regulated output, highest, first trip included | at most 8.1 V | 7.646 V | ff_hot | 7.548 V |
+| Trip point sigma, comparator and divider mismatch | at most 0.2 V | 0.031 V | tt, 40 seeds | |
+| Supply current, regulated, test mode off | at most 40 uA | 19.9 uA | tt | |
+| Output below 0.5 V after disable | at most 20 us | 0.35 us | ss_hot | 0.15 us |
+| Highest pump node 20 us after disable (project row) | at most 0.5 V | 58 uV | ss_hot | 11 uV |
+| p-well above its deep n-well, whole run (project row) | at most 0.3 V | 12.9 mV | ff_hot | 2.4 mV |
+| Discharge bench, from 8.1 V, output below 0.5 V (project row) | at most 20 us | 0.35 us | ss_hot | 0.16 us |
+| Discharge bench, highest pump node after 20 us (project row) | at most 0.5 V | 58 uV | ss_hot | 11 uV |
+| Device voltage against kit rating, 2.0 V, whole run | at most 100% | 84.3% (a stage 6 MIM) | ff_hot | 82.1% |
+| Pump current into 8.0 V beyond the divider | at least 1 uA | 3.77 uA | ss_cold | 6.52 uA |
+| Pump current into 8.0 V, pump configuration alone (extracted) | at least 1 uA | 3.77 uA | ss_cold | 6.52 uA |
+| Crossing, phi1 rising and phi2 falling, share of vdd | 0.3 to 0.7 | 0.539 | ss_hot | 0.489 |
+| Crossing, phi1 falling and phi2 rising, share of vdd | 0.3 to 0.7 | 0.541 | ss_hot | 0.489 |
+| Crossing, rising, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.544 | 85 C, seed 28 | 0.502 |
+| Crossing, falling, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.543 | 85 C, seed 110 | 0.503 |
+| Test pin error, mean and 3 sigma, 40 seeds | -20 to 20 mV | -4.80 mV | ss_hot | |
 | Test buffer phase margin, 30 pF and 100 kOhm | at least 55 deg | 74.6 deg | ff_cold | 84.9 deg |
-| Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.36 us |
+| Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
 
-The model, the self-test sequencer and its flow, the overlap and sweep benches and the layout
-are not built yet. Their rows are open in signoff/pending, so the verdict is SIGNOFF OPEN.
-Runs kept outside CI (trip point across corners, fast corner with test mode on, restart,
-bench run times) are in doc/runs.rst.
+The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
+signoff/pump.toml signs off (SIGNOFF PASS). The model, the self-test sequencer and its flow, and
+the overlap and sweep benches are not built yet. Their rows are open in signoff/pending, so the
+verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
+corners, block crossings, restart, settled pump current, comparator decisions against the time
+step, bench run times) are in doc/runs.rst.
+
+![pump array](doc/plots/pump_layout.png)
+
+The drawn pump array, six stages from vdd (left) to vout (right), written by `make layout-plot`.
 
 ![vout at tt](doc/plots/vout_tt.png)
 
