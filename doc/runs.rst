@@ -108,7 +108,11 @@ Block crossings
 The locked corners move supply, temperature, resistors and capacitors together with the
 transistors. We ran the shortest bench of each block once more, nominal and outside CI, at the
 crossings that the specification's ranges allow, from ``make crossings`` (tools/crossings.tcl).
-Every figure is on the schematic.
+Every figure is on the schematic, with the pump before it was drawn. The discharge figures
+come from the node switches of that day (1.26 um at L = 4 um), which were replaced afterwards by
+the equal-rate switches of the discharge block; the discharge bench at ss_hot, ff_hot and ss_cold
+on the final switches read 0.35, 0.19 and 0.30 us with every node below 0.1 mV after 20 us, and
+the crossings were not run again on them.
 
 =============  =================================================================
 Run            Conditions
