@@ -209,7 +209,10 @@ Times come from one run of ``.ci/run`` on a clean clone with an empty HOME, on 8
 ngspice thread a run. The whole of CI took 813 s of wall time (13.6 minutes) and 6146 s of CPU
 (102.4 minutes, from ``/usr/bin/time`` around ``.ci/run``), against the aim of 25 minutes and
 100 CPU minutes. A run's time is read from the start and end of its folder (1 s resolution), and
-with every core busy it is close to its CPU time.
+with every core busy it is close to its CPU time. A second clean-clone run of the same design,
+with only documents changed, took 743 s of wall time and 5632 s of CPU (93.9 minutes), so one
+run lands either side of the 100 CPU minutes, mostly by how often the divider guard reruns a
+regulation run.
 
 =====================  =====  ==============  ========  ==============
 Bench                  Runs   Mean a run (s)  Most (s)  Sum (CPU min)
