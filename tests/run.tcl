@@ -229,6 +229,14 @@ puts $handle "progress: 1e-0x5 s"
 close $handle
 check progress/follow_garbled [catch {follow_log $log $offset}] "accepted a garbled progress line"
 
+# OTHER PARTS
+# Each file under tests/parts adds its own cases through check, with $root set.
+foreach part [lsort [glob -nocomplain -directory [file join $root tests parts] *.tcl]] {
+    cd $root
+    source $part
+}
+cd $root
+
 # SUMMARY
 # A case listed in tests/misses is a known miss: it is printed and does not fail the run.
 set known {}
