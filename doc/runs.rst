@@ -202,6 +202,15 @@ These were not run at the crossings:
   0.08 mV of zero.
 - iout_low_ua, trip_v and trip_fast_v have no nominal row and are recorded only.
 
+Pump view in sampled runs
+-------------------------
+
+``signoff sim signoff/alcove_lift.toml crossing --corner tt --samples 2`` wrote the same cell
+netlist for the nominal run and for all four sampled runs at 1.6 V, -40 and 85 C, with the pump
+as extracted by Magic. The 200-seed crossing rows therefore run on the extracted pump, like the
+nominal ones. Its summary line names the clock generator's schematic, which is the only block of
+that bench without a layout.
+
 Bench run times
 ---------------
 

@@ -7,11 +7,12 @@ c_clk clk vss 20f
 c_en en vss 30f
 c_pump_on pump_on vss 10f
 c_strobe strobe vss 30f
-* Phase lines run side by side on met2, 4 um wide, about 800 um along the six stages
-* (0.14 fF/um to substrate and 0.06 fF/um to each other, 25 ohm each, not modelled).
-c_phi1 phi1 vss 115f
-c_phi2 phi2 vss 115f
-c_phi12 phi1 phi2 50f
+* Phase lines from the drivers to the array's phi ports only, about 100 um side by side on met2,
+* 4 um wide (0.14 fF/um to substrate, 0.06 fF/um to each other). The lines along the six stages
+* belong to the drawn array and come with its extraction.
+c_phi1 phi1 vss 15f
+c_phi2 phi2 vss 15f
+c_phi12 phi1 phi2 6f
 .ends
 
 .subckt wires_divider vout tap vss
