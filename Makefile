@@ -2,7 +2,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest
+.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest datasheet-plots
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
@@ -25,6 +25,11 @@ test: layout-gds
 
 signoff:
 	signoff run signoff/alcove_lift.toml
+
+# datasheet plots from the runs of a whole sign-off run
+RUNS ?= build/signoff/alcove_lift/spec
+datasheet-plots:
+	tclsh tools/plots.tcl $(RUNS)
 
 # PUMP ARRAY
 layout-gds:

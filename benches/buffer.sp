@@ -55,5 +55,10 @@ let before = after - 1
 let fraction = gain_db[before] / (gain_db[before] - gain_db[after])
 let phase_margin_deg = 180 + phase_deg[before] + fraction * (phase_deg[after] - phase_deg[before])
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 .end

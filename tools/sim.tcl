@@ -165,7 +165,7 @@ set deck [file join $run plot.cir]
 set handle [open $deck w]
 puts $handle "vout plot\nr_idle idle 0 1\n.control\nload [file join $run stress.raw]"
 puts $handle "set gnuplot_terminal=png/quit\nlet vout_v = v(vout)\nsettype voltage vout_v"
-puts $handle "gnuplot [file rootname $png] vout_v xlabel 'time (s)' ylabel 'vout (V)' title 'vout, $process $vdd V $temp C, schematic'\nquit 0\n.endc\n.end"
+puts $handle "gnuplot [file rootname $png] vout_v xlabel 'time (s)' ylabel 'vout (V)' title 'vout, $process $vdd V $temp C, extracted pump'\nquit 0\n.endc\n.end"
 close $handle
 if {[catch {exec ngspice -b $deck 2>@1} plot_output] || ![file exists $png]} {
     puts stderr "make sim: no plot written ($plot_output)"

@@ -98,7 +98,6 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make sim CORNER=ss VDD=1.6 TEMP=-40` | regulation bench on transistors at those conditions (default tt, 1.8 V, 27 C). Shows the simulated time every 5 us while it runs, then prints start-up time, regulated minimum, maximum and mean, supply current, discharge time, residual and well forward bias, and writes a PNG of vout to build/sim/ |
 | `make crossings` | shortest bench of each block, nominal, at supply, temperature and resistor and capacitor corners crossed against the locked corners, beside the nearest locked corner (outside CI, about 5.5 minutes on two cores, recorded in doc/runs.rst) |
 | `make test` | the test command: the project's own tests, then `signoff run` on every configuration in signoff/ |
-
 | `make layout` | draws the pump array in Magic from the kit's device generators (layout/pump.tcl), runs Magic's DRC, KLayout's DRC and netgen LVS against spice/pump.spice, and extracts capacitance. Build output goes to build/layout/ |
 | `make layout-plot` | writes doc/plots/pump_layout.png from the drawn array |
 | `make pex CORNER=tt` | pump and regulation benches at one corner on the extracted pump and on the schematic, each figure beside its schematic value |
