@@ -2,8 +2,8 @@ Recorded runs
 =============
 
 These runs sit outside CI, either because they repeat a whole-circuit transient or because
-they answer a review case once. Every figure comes from the schematic (no layout exists yet)
-and names the command that made it.
+they answer a review case once. Each section names the command that made its figures and says
+whether the pump was the schematic or the extracted array.
 
 Trip point across corners
 -------------------------

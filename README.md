@@ -14,7 +14,7 @@ tap to a test pin for a production tester.
  clk ---> [ clockgen: input buffers, strobe, clock gate, crossing drivers ] --phi1/phi2--> [ pump: 6 Favrat stages ] --+--> vout
  en  --->      ^ pump_on                   | strobe                                                v1..v5 |              |
                |                           v                                                [ discharge ] <---- en ----+
- vref ---> [ comparator: StrongARM, SR latch, trip driver ] <---- tap ---- [ divider: 50 res_xhigh_po units ] <------+
+ vref ---> [ comparator: StrongARM, SR latch, trip driver ] <---- tap ---- [ divider: 25 res_xhigh_po units ] <------+
                |                                               |
  trip <--------+                                               +----> [ buffer: rail-to-rail class-AB ] ----> atest
  test -----------------------------------------------------------------------^
