@@ -2,8 +2,8 @@ Recorded runs
 =============
 
 These runs sit outside CI, either because they repeat a whole-circuit transient or because
-they answer a review case once. Every figure comes from the schematic (no layout exists yet)
-and names the command that made it.
+they answer a review case once. Each section names the command that made its figures and says
+whether the pump was the schematic or the extracted array.
 
 Trip point across corners
 -------------------------
@@ -201,6 +201,15 @@ These were not run at the crossings:
   the test pin's 3-sigma error are not judged here. The nominal test pin error stays within
   0.08 mV of zero.
 - iout_low_ua, trip_v and trip_fast_v have no nominal row and are recorded only.
+
+Pump view in sampled runs
+-------------------------
+
+``signoff sim signoff/alcove_lift.toml crossing --corner tt --samples 2`` wrote the same cell
+netlist for the nominal run and for all four sampled runs at 1.6 V, -40 and 85 C, with the pump
+as extracted by Magic. The 200-seed crossing rows therefore run on the extracted pump, like the
+nominal ones. Its summary line names the clock generator's schematic, which is the only block of
+that bench without a layout.
 
 Bench run times
 ---------------
