@@ -61,6 +61,10 @@ layout-plot: layout-gds
 pex: layout-gds
 	tclsh tools/pex.tcl $(CORNER)
 
-sweep-overlap selftest:
+# transistor points, loss fit and the model's overlap sweep at tt, into doc/
+sweep-overlap: layout-gds
+	tclsh tools/sweep.tcl make
+
+selftest:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

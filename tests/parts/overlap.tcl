@@ -52,3 +52,34 @@ foreach case [lsort [glob -directory [file join $root tests cases overlap] -type
 check overlap/list_nan [catch {find_peak {{0 5.5} {1 nan}}}] "accepted nan in a point list"
 check overlap/list_short [catch {find_peak {{0 5.5} {1}}}] "accepted a point with one number"
 check overlap/edge_rate [catch {fit_loss {{-1 5.4} {0 5.5} {1 5.4}} 0}] "accepted an edge rate of zero"
+
+# MODEL BENCH
+# A loss term of q per stage and edge takes 2 q f from the held output, since each of the
+# two edges of a 2 MHz period loses one packet at the output. 1 fC/ns at 2 ns of overlap is
+# 8 nA, 3 fC/ns at 2 ns of gap is 24 nA. Too short a settling, or an odd count of periods,
+# must give no figure.
+set work [file join [pwd] build tests overlap model]
+file delete -force $work
+file mkdir $work
+set binary [file join $work overlap_tb.vvp]
+if {[catch {exec iverilog -g2012 -o $binary [file join $root benches overlap_tb.sv] [file join $root model alcove_lift.sv] 2>@1} output]} {
+    check overlap/model_compile 0 $output
+} else {
+    set currents {}
+    foreach offset {0 2 -2} {
+        set status [catch {exec vvp -n $binary +hold_v=8.0 +overlap_ns=$offset +edge_loss_overlap=1e-15 +edge_loss_gap=3e-15 2>@1} output]
+        set current ""
+        if {!$status} { regexp -line {^iout_ua = (\S+)$} $output -> current }
+        dict set currents $offset $current
+    }
+    set base [dict get $currents 0]
+    foreach {offset want} {2 0.008 -2 0.024} {
+        set got [dict get $currents $offset]
+        check overlap/model_loss_$offset [expr {[is_number $base] && [is_number $got] \
+            && abs($base - $got - $want) < 1e-5}] "expected $want uA below '$base', got '$got'"
+    }
+    foreach {name arguments} {unsettled {+settle=1} odd_periods {+periods=201}} {
+        set status [catch {exec vvp -n $binary +hold_v=8.0 {*}$arguments 2>@1} output]
+        check overlap/model_$name [expr {$status != 0 && ![string match "*iout_ua =*" $output]}] "gave a figure: $output"
+    }
+}

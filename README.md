@@ -56,8 +56,8 @@ that set it.
 | Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
 
 The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
-signoff/pump.toml signs off (SIGNOFF PASS). The model, the self-test sequencer and its flow, and
-the overlap and sweep benches are not built yet. Their rows are open in signoff/pending, so the
+signoff/pump.toml signs off (SIGNOFF PASS). The model, the self-test sequencer and its flow are
+not built yet. Their rows are open in signoff/pending, so the
 verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
 corners, block crossings, restart, settled pump current, comparator decisions against the time
 step, bench run times) are in doc/runs.rst.
@@ -101,9 +101,14 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make layout` | draws the pump array in Magic from the kit's device generators (layout/pump.tcl), runs Magic's DRC, KLayout's DRC and netgen LVS against spice/pump.spice, and extracts capacitance. Build output goes to build/layout/ |
 | `make layout-plot` | writes doc/plots/pump_layout.png from the drawn array |
 | `make pex CORNER=tt` | pump and regulation benches at one corner on the extracted pump and on the schematic, each figure beside its schematic value |
+| `make sweep-overlap` | transistor points of pump current against phase overlap on the extracted pump, the model's overlap terms fitted to them, and the model's sweep from 5 ns of gap to 5 ns of overlap at tt, written to doc/overlap_sweep.csv and doc/plots/overlap_sweep.png (about 100 s of CPU, doc/overlap.rst) |
 
-`make sweep-overlap` and `make selftest` are not built yet. They stop with an error and are
-listed in signoff/pending.
+`make selftest` is not built yet. It stops with an error and is listed in signoff/pending.
+
+The two stretch rows on crossing clocks are recorded in doc/overlap.rst. Crossing clocks raise the
+extracted pump's current into 8.0 V by 0.03 to 0.22% over non-overlapping clocks with the same
+edges, against the 5% of the stretch row, and the model's overlap sweep peaks at the crossing
+point (0 ns, within the row's 1 ns).
 
 ## Sign-off
 
@@ -122,7 +127,8 @@ benches and the project's own rows.
 | SKY130 PDK (sky130A, in $PDK_ROOT) | device models |
 | Tcl 8.6 (tclsh) | stress measurement, make sim driver, tests |
 | GNU make | the commands above |
-| gnuplot-nox | PNG plot of `make sim` (installed by .ci/run) |
+| gnuplot-nox | PNG plots of `make sim` and `make sweep-overlap` (installed by .ci/run) |
+| Icarus Verilog 13 (iverilog, vvp) | the real-number model in the sweep bench and its tests |
 
 Every package that the specification names is served on this machine, so nothing was
 replaced.
