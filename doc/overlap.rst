@@ -1,0 +1,130 @@
+Crossing clocks and the overlap sweep
+=====================================
+
+The clock generator drives phi1 and phi2 so that each rising edge crosses the other phase's
+falling edge near mid-supply, with no non-overlap gap ("Crossing clock scheme for the Favrat
+charge pump", section III). Two benches measure what this buys. The overlap bench drives the pump
+with bench clocks, once crossing and once non-overlapping, and prints the gain in pump current
+into 8.0 V. The sweep bench moves the edges from 5 ns of gap to 5 ns of overlap on the
+transistors, fits the model's two overlap terms to those points, and finds where the model's
+sweep peaks.
+
+Every transistor figure here comes from the extracted pump, with the divider and discharge
+block on the schematic and vout held at 8.0 V. The sweep curve comes from the real-number model.
+
+Bench clocks
+------------
+
+Each phase is a ramp source behind a plain 35 ohm resistor, which stands for the driver's
+channel, and the kit's res_high_po of the clockgen's own series resistor (w 16, l 7.5). The
+clockgen's keepers are left out, because they tie the two lines together and would set their own
+crossing. The values come from the clockgen's drivers on the schematic, driving the extracted
+pump in the pump bench, with 0.05 ns steps and a probe source in series with each driver
+resistor:
+
+==========  ======================  ========================  ===============
+Corner      Driver node, 10-90%     Driver on-resistance      Series resistor
+==========  ======================  ========================  ===============
+tt          0.41 ns up, 0.34 down   37 ohm pMOS, 32 ohm nMOS  178 ohm
+ss_cold     0.55 ns up, 0.47 down   56 ohm pMOS, 42 ohm nMOS  197 ohm
+ff_hot      0.39 ns up, 0.32 down   32 ohm pMOS, 30 ohm nMOS  157 ohm
+==========  ======================  ========================  ===============
+
+The bench takes the tt values at every corner: a 0.5 ns ramp from rail to rail for both edges
+and 35 ohm. A plain deck cannot follow process and temperature, but the series resistor is the
+kit's and follows the resistor corner. Into the pump the phases move most of their swing in
+about 0.5 ns and then settle with a tail of a few ns.
+
+The offset is the time between the mid-supply points of one phase rising and the other falling,
+positive for overlap. Each edge moves by half of it. The crossing run has an offset of 0. The
+non-overlapping run puts the edges one whole ramp apart, so that each rising ramp starts exactly
+where the falling one ends. Measured at the pump's own phase lines, the crossing run crosses at
+0.50 of vdd at every corner and the non-overlapping run at 0.09 to 0.11, because of the tail.
+
+Each run starts from the pump bench's settled levels, settles for 8 us and averages 8 clock
+periods. The pump nodes settle with a time constant near 2 us. In a scratch run on the earlier
+phase-line estimate, the pump bench's 1 to 3 us window read only about half of the settled
+difference between the crossing and 2.5 ns of overlap.
+
+Crossing gain
+-------------
+
+From ``signoff sim signoff/alcove_lift.toml overlap --corner CORNER --samples 0``. The CPU time
+is that of the whole command, run two at a time.
+
+=========  ===============  ======================  =========  ========
+Corner     Crossing (uA)    Non-overlapping (uA)    gain_pct   CPU (s)
+=========  ===============  ======================  =========  ========
+tt         5.5297           5.5252                  0.083      31
+ss_cold    3.7442           3.7426                  0.041      31
+ss_hot     4.1909           4.1818                  0.218      31
+ff_cold    6.3574           6.3555                  0.030      31
+ff_hot     6.4412           6.4282                  0.204      27
+=========  ===============  ======================  =========  ========
+
+The stretch row asks for at least 5%, and it is missed at every corner. The reference reports
+12% higher output voltage over non-overlapping clocks, measured on a 46-stage pump with 5 V
+clocks of 5 ns edges (sections IV-A and IV-F). Our pump has six stages and 0.5 ns edges, and
+at 8.0 V it already delivers about 99% of its ideal charge per edge on the schematic ("Recorded
+runs", Settled pump current). Even a 5 ns gap costs it only 0.27% at tt
+(below), so no choice of non-overlap within the sweep would reach 5%.
+
+At tt we reran the bench with the maximum step halved (``tran 0.5n``) in a scratch copy. The
+crossing current moved from 5.5297 to 5.5294 uA (-0.006%) and the non-overlapping one from
+5.5252 to 5.5245 uA (-0.013%), against the 0.5% allowed. gain_pct read 0.089 in place of 0.083.
+The halved run took 44 s of CPU.
+
+Overlap sweep
+-------------
+
+``make sweep-overlap`` runs the sweep bench through ``signoff sim`` at tt and writes
+doc/overlap_sweep.csv and doc/plots/overlap_sweep.png. The bench runs the overlap bench's circuit
+at seven offsets in one ngspice run, with the same settling and average, then fits the terms,
+then runs the model from -5 to 5 ns in 0.5 ns steps with the output held at 8.0 V
+(benches/overlap_tb.sv, 400 settling periods and 200 averaged). The model's two halves of the
+average must agree within 0.01%, or the run fails. Signoff runs the same bench for the
+sweep_peak row. The whole target took 98 s of CPU, of which about 85 s is the transistor run and
+10 s the 21 model runs.
+
+===========  ==================  ==============
+Offset (ns)  Extracted (uA)      Model (uA)
+===========  ==================  ==============
+-5           5.5147              5.5189
+-2.5         5.5170              5.5278
+-1           5.5216              5.5332
+0            5.5297              5.5368
+1            5.5121              5.5301
+2.5          5.5052              5.5200
+5            5.5024              5.5033
+===========  ==================  ==============
+
+The model's loss terms are charge per stage and per edge for each ns of offset. One stage's
+lost packet is one packet less into the held output, so the current lost against the crossing
+point is fitted through zero on each side by least squares and divided by the edge rate of
+4 MHz (two edges of the 2 MHz clock):
+
+==================  =============
+Term                Fitted value
+==================  =============
+edge_loss_overlap   1.673 fC/ns
+edge_loss_gap       0.892 fC/ns
+==================  =============
+
+The model's sweep peaks at 0 ns, the crossing point, so sweep_peak (within 1 ns) is met. The
+transistor points peak there too. Note that the transistor loss is not linear in the offset. Most
+of it appears within the first ns (64% of the 5 ns loss on the overlap side and 55% on the gap
+side), so the linear model reads up to 0.018 uA high near the crossing and close at 5 ns. The
+model's current at the crossing sits 0.13% above the extracted pump's, because its pump
+parameters come from the clock generator's own run.
+
+.. image:: plots/overlap_sweep.png
+
+Pump current into 8.0 V at tt from ``make sweep-overlap``, the model's sweep as the line and the
+extracted pump's points as circles.
+
+What was not run
+----------------
+
+- The sweep at any corner other than tt, since its row is at tt alone.
+- The time-step check at corners other than tt.
+- The bench clocks with the keepers of the clock generator, or with corner-dependent edges.
