@@ -79,9 +79,10 @@ vhold vout 0 8.0
 set num_threads=1
 save i(vhold) v(phi1) v(phi2) v(vdd)
 
-* The pump's nodes settle with a time constant near 2 us from the set levels, which moves the
-* current by about 3%, so each run settles 8 us and then averages 8 clock periods. The
+* Each run settles 8 us from the set levels and then averages 8 clock periods, because the pump's
+* nodes settle with a time constant near 2 us and move the current by about 3% meanwhile. The
 * crossing is read at the pump's own phase lines, phi1 rising through phi2 falling.
+
 * CROSSING CLOCKS
 tran 1n 12.01u
 meas tran i_crossing avg i(vhold) from=8.01u to=12.01u > /dev/null
