@@ -2,7 +2,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest
+.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest flow
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
@@ -56,6 +56,13 @@ layout-plot: layout-gds
 pex: layout-gds
 	tclsh tools/pex.tcl $(CORNER)
 
-sweep-overlap selftest:
+sweep-overlap:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# SELF-TEST SEQUENCER
+selftest:
+	tclsh tools/selftest.tcl -strict build/selftest
+
+flow:
+	tclsh flow/selftest.tcl build/flow
