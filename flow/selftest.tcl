@@ -35,8 +35,11 @@ set cores 1
 catch {set cores [exec nproc]}
 set cores [expr {min($cores, 2)}]
 
-file delete -force $work
+# The folder may hold the caller's own logs, so only the flow's own files are cleared.
 file mkdir $work
+foreach name {logs objects reports results config.mk selftest.sdc corner_slacks.tcl flow.log} {
+    file delete -force [file join $work $name]
+}
 
 # CONSTRAINTS
 # en, trip and rst_n are asynchronous and land on synchronisers, so they keep a bound on
@@ -118,16 +121,13 @@ if {[catch {exec {*}$make >& $log}]} {
 
 # FIGURES
 set reports [file join $work reports sky130hd selftest base]
-set results [file join $work results sky130hd selftest base]
 if {[catch {
-    set slacks [corner_slacks [read_text [file join $reports 6_corner_slacks.rpt]] {slow fast}]
-    set drc [route_drc_count [read_text [file join $reports 5_route_drc.rpt]]]
-    set antennas [antenna_count [read_text [file join $reports drt_antennas.log]]]
-    derates_present [read_text [file join $results 6_final.sdc]]
-} message]} {
-    puts stderr "flow: $message"
+    flow_figures [file join $reports 6_corner_slacks.rpt] [file join $reports 5_route_drc.rpt] \
+        [file join $reports drt_antennas.log] [file join $work results sky130hd selftest base 6_final.sdc]
+} figures]} {
+    puts stderr "flow: $figures"
     exit 1
 }
-puts "setup_slack_ns = [dict get $slacks setup]"
-puts "hold_slack_ns = [dict get $slacks hold]"
-puts "violations = [expr {$drc + $antennas}]"
+dict for {name value} $figures {
+    puts "$name = $value"
+}

@@ -123,6 +123,16 @@ proc derates_present {sdc} {
     return 1
 }
 
+# FLOW FIGURES
+# Worst slack over both corners and the routing plus antenna violations, from the flow's files.
+proc flow_figures {slacks drc antennas sdc} {
+    set worst [corner_slacks [read_text $slacks] {slow fast}]
+    set violations [expr {[route_drc_count [read_text $drc]] + [antenna_count [read_text $antennas]]}]
+    derates_present [read_text $sdc]
+    return [dict create setup_slack_ns [dict get $worst setup] hold_slack_ns [dict get $worst hold] \
+        violations $violations]
+}
+
 # SELFTEST BENCH
 # The bench prints a line for each case, then its totals. The totals must agree with the
 # case lines, so a run cut short can't pass.
