@@ -56,9 +56,10 @@ that set it.
 | Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
 
 The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
-signoff/pump.toml signs off (SIGNOFF PASS). The model, the self-test sequencer and its flow, and
-the overlap and sweep benches are not built yet. Their rows are open in signoff/pending, so the
-verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
+signoff/pump.toml signs off (SIGNOFF PASS). The self-test sequencer, its Icarus bench and its
+OpenROAD flow are described in doc/selftest.rst, with figures from their own `signoff sim` runs
+and not yet from a CI run. The model and the overlap and sweep benches are not built yet. Their
+rows are open in signoff/pending, so the verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
 corners, block crossings, restart, settled pump current, comparator decisions against the time
 step, bench run times) are in doc/runs.rst.
 
@@ -101,9 +102,10 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make layout` | draws the pump array in Magic from the kit's device generators (layout/pump.tcl), runs Magic's DRC, KLayout's DRC and netgen LVS against spice/pump.spice, and extracts capacitance. Build output goes to build/layout/ |
 | `make layout-plot` | writes doc/plots/pump_layout.png from the drawn array |
 | `make pex CORNER=tt` | pump and regulation benches at one corner on the extracted pump and on the schematic, each figure beside its schematic value |
+| `make selftest` | the self-test sequencer's Icarus bench around the real-number model. Prints each case, the failures and the unknown outputs, and fails on any of either (a few seconds) |
+| `make flow` | takes the sequencer through the stock OpenROAD flow to a routed design in build/flow/ and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations (about 1.5 minutes on two cores) |
 
-`make sweep-overlap` and `make selftest` are not built yet. They stop with an error and are
-listed in signoff/pending.
+`make sweep-overlap` is not built yet. It stops with an error and is listed in signoff/pending.
 
 ## Sign-off
 
@@ -123,6 +125,8 @@ benches and the project's own rows.
 | Tcl 8.6 (tclsh) | stress measurement, make sim driver, tests |
 | GNU make | the commands above |
 | gnuplot-nox | PNG plot of `make sim` (installed by .ci/run) |
+| Icarus Verilog 13 (iverilog, vvp) | self-test sequencer bench around the model |
+| OpenROAD flow scripts (in $FLOW_HOME), Yosys, OpenROAD | sequencer synthesis, placement and routing |
 
 Every package that the specification names is served on this machine, so nothing was
 replaced.
