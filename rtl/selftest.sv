@@ -27,8 +27,8 @@ module selftest (
         end
 
     // INPUT SYNCHRONISERS
-    // en goes through the same two flops as trip, so both reach the counter with equal latency
-    // and the count is the number of edges between the raw edges.
+    // en gets a synchroniser like trip's, so both reach the counter with equal latency and the
+    // count is the number of clk edges between the raw edges.
     logic en_meta, en_sync, en_last;
     logic trip_meta, trip_sync;
 
