@@ -67,12 +67,11 @@ step, bench run times) are in doc/runs.rst.
 
 The drawn pump array, six stages from vdd (left) to vout (right), written by `make layout-plot`.
 
-![vout at tt](doc/plots/vout_tt.png)
+![vout at the five corners](doc/plots/vout_corners.png)
 
-vout over the regulation bench at tt, 1.8 V and 27 C, on the schematic of the first cut (before
-the input clamps, the 25-unit divider and the drawn pump, with the earlier bench timing), written by
-`make sim`: start-up, regulation, a 1.5 us disable at 60 us and a second start, and the final
-disable at 100 us.
+vout over the regulation bench at the five corners, on the extracted pump with the other blocks
+on the schematic, drawn by `make datasheet-plots` from the runs of one `signoff run` on
+signoff/alcove_lift.toml: start-up from en at 1 us, regulation, and the disable at 55 us.
 
 ## Ports
 
