@@ -2,7 +2,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest datasheet-plots
+.PHONY: sim crossings test signoff layout layout-gds layout-plot pex sweep-overlap selftest flow datasheet-plots
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
@@ -65,6 +65,9 @@ pex: layout-gds
 sweep-overlap: layout-gds
 	tclsh tools/sweep.tcl make
 
+# SELF-TEST SEQUENCER
 selftest:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+	tclsh tools/selftest.tcl -strict build/selftest
+
+flow:
+	tclsh flow/selftest.tcl build/flow

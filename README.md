@@ -56,22 +56,23 @@ that set it.
 | Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
 
 The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
-signoff/pump.toml signs off (SIGNOFF PASS). The model, the self-test sequencer and its flow are
-not built yet. Their rows are open in signoff/pending, so the
-verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
-corners, block crossings, restart, settled pump current, comparator decisions against the time
+signoff/pump.toml signs off (SIGNOFF PASS). The self-test sequencer, its Icarus bench and its
+OpenROAD flow are described in doc/selftest.rst, with figures from their own `signoff sim` runs
+and not yet from a CI run. The overlap and sweep benches are described in doc/overlap.rst, with
+figures from their own runs. The model's own bench is not built yet. Its rows are open in
+signoff/pending, so the verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI
+(trip point across corners, block crossings, restart, settled pump current, comparator decisions against the time
 step, bench run times) are in doc/runs.rst.
 
 ![pump array](doc/plots/pump_layout.png)
 
 The drawn pump array, six stages from vdd (left) to vout (right), written by `make layout-plot`.
 
-![vout at tt](doc/plots/vout_tt.png)
+![vout at the five corners](doc/plots/vout_corners.png)
 
-vout over the regulation bench at tt, 1.8 V and 27 C, on the schematic of the first cut (before
-the input clamps, the 25-unit divider and the drawn pump, with the earlier bench timing), written by
-`make sim`: start-up, regulation, a 1.5 us disable at 60 us and a second start, and the final
-disable at 100 us.
+vout over the regulation bench at the five corners, on the extracted pump with the other blocks
+on the schematic, drawn by `make datasheet-plots` from the runs of one `signoff run` on
+signoff/alcove_lift.toml: start-up from en at 1 us, regulation, and the disable at 55 us.
 
 ## Ports
 
@@ -101,9 +102,9 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make layout` | draws the pump array in Magic from the kit's device generators (layout/pump.tcl), runs Magic's DRC, KLayout's DRC and netgen LVS against spice/pump.spice, and extracts capacitance. Build output goes to build/layout/ |
 | `make layout-plot` | writes doc/plots/pump_layout.png from the drawn array |
 | `make pex CORNER=tt` | pump and regulation benches at one corner on the extracted pump and on the schematic, each figure beside its schematic value |
+| `make selftest` | the self-test sequencer's Icarus bench around the real-number model. Prints each case, the failures and the unknown outputs, and fails on any of either (a few seconds) |
+| `make flow` | takes the sequencer through the stock OpenROAD flow to a routed design in build/flow/ and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations (about 1.5 minutes on two cores) |
 | `make sweep-overlap` | transistor points of pump current against phase overlap on the extracted pump, the model's overlap terms fitted to them, and the model's sweep from 5 ns of gap to 5 ns of overlap at tt, written to doc/overlap_sweep.csv and doc/plots/overlap_sweep.png (about 100 s of CPU, doc/overlap.rst) |
-
-`make selftest` is not built yet. It stops with an error and is listed in signoff/pending.
 
 The two stretch rows on crossing clocks are recorded in doc/overlap.rst. Crossing clocks raise the
 extracted pump's current into 8.0 V by 0.03 to 0.22% over non-overlapping clocks with the same
@@ -128,7 +129,8 @@ benches and the project's own rows.
 | Tcl 8.6 (tclsh) | stress measurement, make sim driver, tests |
 | GNU make | the commands above |
 | gnuplot-nox | PNG plots of `make sim` and `make sweep-overlap` (installed by .ci/run) |
-| Icarus Verilog 13 (iverilog, vvp) | the real-number model in the sweep bench and its tests |
+| Icarus Verilog 13 (iverilog, vvp) | self-test sequencer bench and the overlap sweep, both around the model |
+| OpenROAD flow scripts (in $FLOW_HOME), Yosys, OpenROAD | sequencer synthesis, placement and routing |
 
 Every package that the specification names is served on this machine, so nothing was
 replaced.
