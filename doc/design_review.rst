@@ -69,7 +69,10 @@ added the case listed as S1. The review of the first cut found the cases C1 to C
      - The trip latch is cleared while en is low. The sequencer counts to the first rising
        edge of the synchronised trip after it has read 0.
      - Regulation bench starts with the latch preset to 1 (.ic) and measures start-up to the
-       first rising trip. Sequencer cases are not built yet (signoff/pending).
+       first rising trip. The selftest bench (doc/selftest.rst) runs the cases
+       trip_high_at_enable and clock_after_enable among its 19, held to 0 failures by the row
+       selftest_failures. The planted fault tests/faults/stale_trip_armed.patch arms the count at
+       the en rise and is caught by that row.
    * - R8
      - The CI budget counted only the regulation and mismatch runs.
      - medium

@@ -1,0 +1,300 @@
+alcove-lift datasheet
+=====================
+
+alcove-lift is a SKY130 hard macro that makes a regulated 7.5 V from a 1.6 to 2.0 V supply for
+the electrostatic self-test electrode of a MEMS inertial sensor, a load of 10 pF with 2 nA of
+leakage. A six-stage Favrat charge pump does the lifting. Its two phases come from a crossing
+clock generator, whose rising and falling edges cross near mid-supply instead of leaving a
+non-overlap gap ("Crossing clock scheme for the Favrat charge pump", section III). A clocked
+comparator on a resistive divider gates the pump clock cycle by cycle, a set of thick-oxide
+switches empties the pump when the macro is disabled, and a class-AB buffer brings the divider
+tap to a test pin for a production tester. A small sequencer in standard cells counts the
+start-up time for that tester.
+
+Every device on vdd is a 5 V device (g5v0d10v5, or the native 5 V nMOS), because the 1.8 V
+devices are rated to 1.95 V and vdd reaches 2.0 V. The pump array is drawn
+(doc/plots/pump_layout.png, 72441 um2), and passes Magic's and KLayout's DRC and netgen LVS.
+
+Block diagram
+-------------
+
+::
+
+              vccd                          vdd (1.6 to 2.0 V)                        up to 8.1 V
+  clk ---> [ clockgen: input buffers, strobe, clock gate, crossing drivers ] --phi1/phi2--> [ pump: 6 Favrat stages ] --+--> vout
+  en  --->      ^ pump_on                   | strobe                                                v1..v5 |              |
+                |                           v                                                [ discharge ] <---- en ----+
+  vref ---> [ comparator: StrongARM, SR latch, trip driver ] <---- tap ---- [ divider: 25 res_xhigh_po units ] <------+
+                |                                               |
+  trip <--------+                                               +----> [ buffer: rail-to-rail class-AB ] ----> atest
+  test -----------------------------------------------------------------------^
+
+  trip, clk, en ---> [ selftest sequencer, sky130hd on vccd ] ---> done, pass, timeout, count
+
+Ports
+-----
+
+=========  =========  ============  ==============================================================
+Pin        Direction  Level         Function
+=========  =========  ============  ==============================================================
+vdd        supply     1.6 to 2.0 V  analog supply of every block
+vccd       supply     1.60-1.95 V   logic rail, trip output driver only
+vss        supply     0 V           ground and substrate
+clk        input      vccd          2 MHz pump clock
+en         input      vccd          1 runs the pump, 0 stops it and discharges vout and v1 to v5
+test       input      vccd          1 powers the test buffer
+vref       input      1.2 V         reference from the host bandgap, about 10 kOhm source
+vout       output     0 to 8.1 V    regulated output to the electrode
+atest      output     0 to vdd      buffered divider tap in test mode, high impedance otherwise
+trip       output     vccd          comparator decision, 1 while vout is above target
+=========  =========  ============  ==============================================================
+
+The sequencer's ports are listed in doc/selftest.rst.
+
+Electrical characteristics
+--------------------------
+
+The conditions are the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40
+and 85 C, resistors and capacitors high), and ff_cold and ff_hot (2.0 V, -40 and 85 C, low). The
+load is 10 pF in parallel with 2 nA, the clock 2 MHz and vref 1.2 V through 10 kOhm. Minimum
+and maximum are taken over the corners, and typical is tt. Unless the Source column says
+otherwise, a figure comes from one whole ``signoff run signoff/alcove_lift.toml`` on the
+committed design, on the extracted pump with the other blocks on the schematic. Mismatch
+figures come from fixed seeds at tt, or at each corner where the row asks for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 6 12 21
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Regulated output, mean
+     - 7.487
+     - 7.506
+     - 7.527
+     - V
+     - 6.9 to 8.1
+     - regulation bench
+   * - Regulated output, lowest, ripple included
+     - 7.402
+     - 7.409
+     -
+     - V
+     - at least 6.9
+     - regulation bench
+   * - Regulated output, highest, first trip included
+     -
+     - 7.570
+     - 7.662
+     - V
+     - at most 8.1
+     - regulation bench
+   * - Trip point, vout-referred, nominal
+     - 7.419
+     - 7.468
+     - 7.519
+     - V
+     -
+     - trip bench, 40 seeds at tt (schematic)
+   * - Trip point sigma, comparator and divider mismatch
+     -
+     - 0.031
+     -
+     - V
+     - at most 0.2
+     - trip bench, 40 seeds at tt (schematic)
+   * - Start-up, en to vout at 7.0 V
+     - 17.8
+     - 23.5
+     - 35.5
+     - us
+     - at most 80
+     - regulation bench
+   * - Pump current into 8.0 V, beyond the divider
+     - 3.77
+     - 5.58
+     - 6.52
+     - uA
+     - at least 1
+     - pump bench
+   * - Pump current into 2.5 V, beyond the divider
+     - 4.10
+     - 7.07
+     - 9.21
+     - uA
+     -
+     - pump bench
+   * - Supply current, regulated, test mode off
+     - 17.1
+     - 19.7
+     - 31.8
+     - uA
+     - at most 40 (tt)
+     - regulation bench
+   * - Discharge, disable to vout below 0.5 V
+     - 0.15
+     - 0.23
+     - 0.35
+     - us
+     - at most 20
+     - regulation bench
+   * - Highest pump node 20 us after disable
+     -
+     - 0.026
+     - 0.058
+     - mV
+     - at most 500
+     - regulation bench
+   * - Device voltage against kit rating, 2.0 V
+     - 82.1
+     - 83.0
+     - 84.3
+     - %
+     - at most 100
+     - regulation bench at 2.0 V (a stage 6 MIM)
+   * - p-well above its own deep n-well, whole run
+     -
+     - 6.1
+     - 27.5
+     - mV
+     - at most 300
+     - regulation bench
+   * - Crossing point, phi1 rising and phi2 falling
+     - 0.491
+     - 0.515
+     - 0.546
+     - vdd
+     - 0.3 to 0.7
+     - crossing bench
+   * - Crossing point, 200 seeds at 1.6 V, -40 and 85 C
+     - 0.506
+     -
+     - 0.550
+     - vdd
+     - 0.3 to 0.7
+     - crossing bench, both crossings
+   * - Test pin error, mean and 3 sigma, 30 pF and 100 kOhm
+     - -4.80
+     -
+     - 4.08
+     - mV
+     - -20 to 20
+     - buffer bench, 40 seeds a corner (schematic)
+   * - Test buffer phase margin
+     - 74.6
+     - 80.6
+     - 84.9
+     - deg
+     - at least 55
+     - buffer bench (schematic)
+   * - Test buffer start-up after test entry
+     - 1.39
+     - 2.76
+     - 5.94
+     - us
+     - at most 50
+     - buffer_startup bench (schematic)
+MODEL_ROWS
+
+The supply current is highest at ff_hot (31.8 uA). Its row holds at tt alone, as the
+specification sets it. The crossing-clock gain over non-overlapping clocks, a stretch row, is not met (below).
+
+Operation
+---------
+
+Enable and start-up
+~~~~~~~~~~~~~~~~~~~
+
+en high releases the clock gate. Every clk edge then moves one phase edge into the pump, and
+each Favrat stage lifts its node by up to one vdd. From an empty output the pump is limited by
+charge, not by its output resistance, because a stage's switches cut off once its step falls
+below the pMOS threshold. Start-up to 7.0 V takes 23.5 us at tt and 35.5 us at ss_cold, with
+about 165 pC passing through the first stage.
+
+The comparator's SR latch is cleared while en is low, so trip reads 0 at every enable and its
+first rise marks the end of start-up.
+
+Regulation
+~~~~~~~~~~
+
+The divider taps vout at 4/25, so the trip sits at 7.47 V with vref at 1.2 V. The comparator
+strobes late in every half period of clk, when the last charge packet has settled on the tap,
+and its decision gates the next phase edge. The loop is bang-bang. Each enabled edge adds one
+packet to vout, and the 2 nA load and the divider's 0.6 uA take it away between packets, so vout
+stays within 7.40 to 7.66 V at every corner, ripple and the first trip's overshoot included.
+
+Disable
+~~~~~~~
+
+en low stops the phases and turns on the discharge switches, one on vout and one on each pump
+node v1 to v5, sized so that every node falls at about the same rate. vout falls below 0.5 V
+within 0.35 us, and 20 us later no pump node is above 0.06 mV. A second enable after that
+starts from an empty pump. The flying capacitors keep a little charge, which makes the second
+start-up 3.2% faster than the first at tt (doc/runs.rst, Restart).
+
+Test mode
+~~~~~~~~~
+
+test high powers the class-AB buffer, which drives the divider tap (1.2 V nominal) onto atest.
+Its bias circuit starts within 6 us, and the pin follows the tap within 5 mV, 3 sigma included,
+into 30 pF and 100 kOhm. The supply current is then much higher: a run of the first cut at
+ff_hot with test high read 103.8 uA, 12 uA of it into the pin's 100 kOhm load (doc/runs.rst). It
+was not repeated on the current design. With test low the buffer draws nothing and atest is high
+impedance.
+
+Self-test sequence
+~~~~~~~~~~~~~~~~~~
+
+The sequencer (rtl/selftest.sv, doc/selftest.rst) counts clk cycles from the rise of en to the
+first rise of trip, after trip has read 0, and compares the count with two 10-bit bounds set on
+pins. It sets done, and pass when the count lies within the bounds. With no trip within 1023
+cycles (511.5 us) it sets done and timeout. At 2 MHz one count is 500 ns, so the start-up range
+above, 17.8 to 35.5 us, reads as counts of about 36 to 72. A tester would set bounds with margin
+beyond that range, for example 30 to 90. On the real-number model at tt the count is 54.
+
+SELFTEST_FLOW
+
+Plots
+-----
+
+All transistor plots come from the runs of the same sign-off run, drawn by
+``make datasheet-plots`` (tools/plots.tcl). The overlap sweep comes from ``make sweep-overlap``.
+
+.. image:: plots/vout_corners.png
+
+vout over the regulation bench at the five corners: start-up from en at 1 us, regulation, and
+the disable at 55 us. Extracted pump.
+
+PUMP_PLOT
+
+.. image:: plots/crossing_seeds.png
+
+Both crossing points of the phases, share of vdd, over the 200 mismatch seeds at 1.6 V and at
+-40 and 85 C. Clock generator on the schematic, loaded by the extracted pump.
+
+.. image:: plots/buffer_loop.png
+
+Loop gain and phase of the test buffer at the five corners, 30 pF and 100 kOhm on atest.
+Schematic.
+
+.. image:: plots/overlap_sweep.png
+
+Pump current into 8.0 V against the phases' edge offset, from 5 ns of gap to 5 ns of overlap, at
+tt. The curve is the real-number model with its two fitted loss terms, and the points are the
+extracted pump driven by bench clocks of 0.5 ns edges.
+
+.. image:: plots/pump_layout.png
+
+The drawn pump array, six stages from vdd (left) to vout (right), from ``make layout-plot``.
+
+Limits still open
+-----------------
+
+signoff/pending lists every open item with its best figure. At the time of writing:
+
+OPEN_ITEMS
