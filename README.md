@@ -105,6 +105,7 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make selftest` | the self-test sequencer's Icarus bench around the real-number model. Prints each case, the failures and the unknown outputs, and fails on any of either (a few seconds) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow to a routed design in build/flow/ and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations (about 1.5 minutes on two cores) |
 | `make sweep-overlap` | transistor points of pump current against phase overlap on the extracted pump, the model's overlap terms fitted to them, and the model's sweep from 5 ns of gap to 5 ns of overlap at tt, written to doc/overlap_sweep.csv and doc/plots/overlap_sweep.png (about 100 s of CPU, doc/overlap.rst) |
+| `make datasheet-plots` | redraws the datasheet's plots of vout at the five corners, the crossing points over 200 seeds and the buffer's loop gain from the runs of a whole `signoff run signoff/alcove_lift.toml` (RUNS=build/signoff/alcove_lift/spec by default), in a few seconds |
 
 The two stretch rows on crossing clocks are recorded in doc/overlap.rst. Crossing clocks raise the
 extracted pump's current into 8.0 V by 0.03 to 0.22% over non-overlapping clocks with the same
@@ -128,7 +129,7 @@ benches and the project's own rows.
 | SKY130 PDK (sky130A, in $PDK_ROOT) | device models |
 | Tcl 8.6 (tclsh) | stress measurement, make sim driver, tests |
 | GNU make | the commands above |
-| gnuplot-nox | PNG plots of `make sim` and `make sweep-overlap` (installed by .ci/run) |
+| gnuplot-nox | PNG plots of `make sim`, `make sweep-overlap` and `make datasheet-plots` (installed by .ci/run) |
 | Icarus Verilog 13 (iverilog, vvp) | self-test sequencer bench and the overlap sweep, both around the model |
 | OpenROAD flow scripts (in $FLOW_HOME), Yosys, OpenROAD | sequencer synthesis, placement and routing |
 
