@@ -1,0 +1,94 @@
+alcove-lift start-up on transistors: whole macro from enable to 7.0 V, for the model bench
+
+.include spice/alcove_lift.spice
+.include spice/wires.spice
+.option method=gear rshunt=1e15
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vccd vccd 0 {vccd}
+
+* MACRO AND LOADS
+xdut clk en test vref vout atest trip vdd vccd 0 alcove_lift
+cout vout 0 10p
+iout vout 0 2n
+catest atest 0 30p
+ratest atest 0 100k
+
+* INPUTS
+* The regulation bench's inputs, with en rising at 1 us. The run ends at 7.0 V.
+vclk clk_src 0 pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 1u 0 1.005u {vccd})
+ren en_src en 1k
+vtest test_src 0 0
+rtest test_src test 1k
+vref vref_src 0 1.2
+rref vref_src vref 10k
+
+* STALE TRIP
+.ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0 v(xdut.xclockgen.phase)=0
+
+.control
+set num_threads=1
+save v(vout)
+* A stop condition reads only saved nodes.
+save xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
+save xdut.xdivider.xrt2.x0.t1 xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1
+save xdut.xdivider.xrt7.x0.t1 xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1
+save xdut.xdivider.xrt12.x0.t1 xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1
+save xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1
+
+* FALSE DIVIDER STATE
+* As in the regulation bench, a run whose divider units leave -5 to 20 V is thrown away and
+* run again with another step. The run also stops once vout passes 7.0 V.
+let finished = 0
+foreach step 20n 13n 9n 17n
+  foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt2.x0.t1 xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt7.x0.t1 xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt12.x0.t1 xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  foreach node xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1
+    stop when v($node) > 20
+    stop when v($node) < -5
+  end
+  stop when v(vout) > 7.05
+  tran $step 100u
+  let last = length(time) - 1
+  if v(vout)[last] > 7.05
+    let finished = 1
+    break
+  end
+  let reached = time[last]
+  if reached > 99.9u
+    echo "Error: vout stayed below 7.0 V for 100 us"
+    quit 1
+  end
+  echo "divider left its range at $&reached s with a $step step, run again"
+  delete all
+  reset
+end
+if finished = 0
+  echo "Error: no run reached 7.0 V with the divider in range"
+  quit 1
+end
+
+* START-UP TIME
+* From the midpoint of the en source edge, as in the regulation bench.
+meas tran t_seven when v(vout)=7.0 rise=1
+let startup_us = (t_seven - 1.0025e-6)*1e6
+echo "transistor_startup_us = $&startup_us"
+.endc
+.end
