@@ -70,6 +70,12 @@ module alcove_lift (
         if ($value$plusargs("edge_loss_overlap=%f", edge_loss_overlap)) ;
         if ($value$plusargs("edge_loss_gap=%f", edge_loss_gap)) ;
         holding = $value$plusargs("hold_v=%f", hold_v);
+
+        // A garbled plusarg reads as zero, which no parameter below may be.
+        if (!(stage_res > 0.0 && stage_gain > 0.0 && packet_max > 0.0 && node_cap > 0.0 && out_cap >= 0.0
+              && threshold > 0.0 && divider_res > 0.0 && divider_ratio > 0.0 && discharge_tau > 0.0
+              && load_cap > 0.0 && edge_loss_overlap >= 0.0 && edge_loss_gap >= 0.0))
+            $fatal(1, "alcove_lift: a model parameter is zero, negative or unreadable");
         for (k = 0; k <= 6; k = k + 1) node[k] = 0.0;
         if (holding) node[6] = hold_v;
         drive_outputs();

@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 
 * OUTPUT RAMP
-* 0.1 V/us from 6.6 V, 25 mV of vout between strobes, up to 8.2 V at 16.5 us.
-vout vout_src 0 pwl(0 6.6 0.5u 6.6 16.5u 8.2)
+* 0.1 V/us from 6.6 V, 25 mV of vout between strobes, up to 8.6 V at 20.5 us. The run stops
+* at the trip, so the long end costs nothing unless the trip point has moved.
+vout vout_src 0 pwl(0 6.6 0.5u 6.6 20.5u 8.6)
 rout vout_src vout 1k
 cout vout 0 10p
 
@@ -52,7 +53,7 @@ xbuf_in 0 tap 0 0 sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 set num_threads=1
 save v(vout) v(trip) v(vccd)
 stop when v(trip) > $&trip_stop
-tran 20n 17u
+tran 20n 21u
 
 * THRESHOLD
 * The latch decides at the strobe edge (202.5 ns into each 250 ns) before trip rises, so the

@@ -20,8 +20,8 @@ proc model_fit::number {text what} {
 }
 
 # LOG READING
-# Each record is a keyword followed by name and value pairs, one line. A record that appears more
-# than once keeps its last line, because a rerun after a false divider state repeats it.
+# Each record is a keyword followed by name and value pairs on one line. The decks print each
+# record once, so a repeated one means a garbled log.
 proc model_fit::records {text keyword} {
     set found {}
     foreach line [split $text \n] {
@@ -32,7 +32,9 @@ proc model_fit::records {text keyword} {
         foreach {name value} $words {
             dict set record $name [number $value "$name in '$line'"]
         }
-        dict set found [dict get $record $keyword] $record
+        set key [dict get $record $keyword]
+        if {[dict exists $found $key]} { error "$keyword $key appears twice" }
+        dict set found $key $record
     }
     return $found
 }

@@ -1,0 +1,2 @@
+model start-up measurement: never
+vout vout 0 pwl(0 0 1.0025u 0 24.3025u 6.5)

@@ -1,0 +1,5 @@
+model trip measurement: trip_early
+vccd vccd 0 1.8
+vout vout_src 0 pwl(0 6.6 0.5u 6.6 20.5u 8.6)
+rout vout_src vout 1k
+vtrip trip 0 pwl(0 0 0.6u 0 0.602u 1.8)
