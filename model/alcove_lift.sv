@@ -15,17 +15,19 @@ module alcove_lift (
 );
 
     // PARAMETERS
-    // Each can be set as +name=value. The defaults come from the model bench at tt on the
-    // extracted pump (doc/model.rst).
-    real stage_res         = 116.2e3;   // ohm, one stage at the 2 MHz characterisation clock
-    real stage_gain        = 0.9722;    // open-circuit step of a stage, share of vdd
-    real packet_max        = 1.752e-12; // C, most charge a stage moves at one edge
-    real node_cap          = 4.69e-12;  // F, each of v1 to v5
-    real out_cap           = 2.73e-12;  // F, pump and divider on vout, beyond the load
-    real threshold         = 7.468;     // V, vout-referred trip point with vref at 1.2 V
+    // Each can be set as +name=value. The pump, divider and comparator defaults come from the
+    // model bench at tt on the extracted pump (doc/model.rst). discharge_tau fits the discharge
+    // bench at tt, the two delays are the clock generator's timers, and the overlap losses stay
+    // zero until a run supplies them.
+    real stage_res         = 115.5e3;   // ohm, one stage at the 2 MHz characterisation clock
+    real stage_gain        = 0.9696;    // open-circuit step of a stage, share of vdd
+    real packet_max        = 1.827e-12; // C, most charge a stage moves at one edge
+    real node_cap          = 4.676e-12; // F, each of v1 to v5
+    real out_cap           = 2.787e-12; // F, pump and divider on vout, beyond the load
+    real threshold         = 7.456;     // V, vout-referred trip point with vref at 1.2 V
     real divider_res       = 12.69e6;   // ohm
-    real divider_ratio     = 0.16;      // tap over vout
-    real discharge_tau     = 55.0;      // ns, every pump node and vout
+    real divider_ratio     = 0.1602;    // tap over vout
+    real discharge_tau     = 55.0;      // ns, 8.1 V to 0.5 V in 0.153 us
     real load_cap          = 10e-12;    // F
     real load_current      = 2e-9;      // A
     real strobe_delay      = 25.0;      // ns from a clk edge to the comparator strobe

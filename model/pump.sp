@@ -76,16 +76,16 @@ save i(vhold) i(vdivider) i(vstage1) i(vunit) v(tap)
 * HELD OUTPUTS
 * Both lie above the knee of the pump's current at every corner (8.2 V at ss_cold, where 8.0 V
 * is already charge-limited), so the two points give the slope and the open-circuit voltage.
-* Each averages eight edges after 2 us of settling.
+* Each averages eight edges after 1.5 us of settling.
 foreach held 9.5 8.5
   alterparam vhold=$held
   alterparam settled=1
   reset
-  tran 1n 4.01u
-  meas tran i_out avg i(vhold) from=2.01u to=4.01u
-  meas tran i_divider avg i(vdivider) from=2.01u to=4.01u
-  meas tran v_tap avg v(tap) from=2.01u to=4.01u
-  meas tran i_unit avg i(vunit) from=2.01u to=4.01u
+  tran 1n 3.51u
+  meas tran i_out avg i(vhold) from=1.51u to=3.51u
+  meas tran i_divider avg i(vdivider) from=1.51u to=3.51u
+  meas tran v_tap avg v(tap) from=1.51u to=3.51u
+  meas tran i_unit avg i(vunit) from=1.51u to=3.51u
   echo "held_v $held out_a $&i_out divider_a $&i_divider tap_v $&v_tap unit_a $&i_unit"
   destroy all
 end
@@ -107,8 +107,8 @@ destroy all
 
 alterparam settled=0
 reset
-tran 1n 6.01u
-meas tran i_fill avg i(vstage1) from=1.01u to=6.01u
+tran 1n 5.01u
+meas tran i_fill avg i(vstage1) from=1.01u to=5.01u
 echo "fill_v 2.5 stage1_a $&i_fill"
 .endc
 .end
