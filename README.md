@@ -56,9 +56,10 @@ that set it.
 | Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
 
 The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
-signoff/pump.toml signs off (SIGNOFF PASS). The model, the self-test sequencer and its flow, and
-the overlap and sweep benches are not built yet. Their rows are open in signoff/pending, so the
-verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
+signoff/pump.toml signs off (SIGNOFF PASS). The real-number model (model/alcove_lift.sv) and
+its bench are described in doc/model.rst. The self-test sequencer and its flow, and the overlap
+and sweep benches are not built yet. Their rows are open in signoff/pending, so the verdict of
+signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI (trip point across
 corners, block crossings, restart, settled pump current, comparator decisions against the time
 step, bench run times) are in doc/runs.rst.
 
