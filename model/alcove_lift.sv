@@ -51,7 +51,6 @@ module alcove_lift (
     reg  latch = 1'b0;        // comparator decision, 1 above target
     reg  strobe_tick = 1'b0;
     reg  edge_tick = 1'b0;
-    reg  clk_known = 1'b0;
     integer k, m;
 
     initial begin
@@ -100,17 +99,12 @@ module alcove_lift (
     always @(test or vss) drive_outputs();
 
     // CLOCK
-    // Each clk edge strobes the comparator and then opens one phase edge. Edges out of x or z
-    // at time zero are not clock edges.
+    // Each clk edge strobes the comparator and then opens one phase edge. A change at time zero,
+    // out of x as a testbench sets its clock, is not an edge.
     always @(clk) begin
-        if (clk === 1'b0 || clk === 1'b1) begin
-            if (clk_known) begin
-                strobe_tick <= #(strobe_delay) !strobe_tick;
-                edge_tick <= #(edge_delay) !edge_tick;
-            end
-            clk_known = 1'b1;
-        end else begin
-            clk_known = 1'b0;
+        if ((clk === 1'b0 || clk === 1'b1) && $realtime > 0.0) begin
+            strobe_tick <= #(strobe_delay) !strobe_tick;
+            edge_tick <= #(edge_delay) !edge_tick;
         end
     end
 
