@@ -15,17 +15,19 @@ module alcove_lift (
 );
 
     // PARAMETERS
-    // Each can be set as +name=value. The defaults come from the model bench at tt on the
-    // extracted pump (doc/model.rst).
-    real stage_res         = 116.2e3;   // ohm, one stage at the 2 MHz characterisation clock
-    real stage_gain        = 0.9722;    // open-circuit step of a stage, share of vdd
-    real packet_max        = 1.752e-12; // C, most charge a stage moves at one edge
-    real node_cap          = 4.69e-12;  // F, each of v1 to v5
-    real out_cap           = 2.73e-12;  // F, pump and divider on vout, beyond the load
-    real threshold         = 7.468;     // V, vout-referred trip point with vref at 1.2 V
+    // Each can be set as +name=value. The pump, divider and comparator defaults come from the
+    // model bench at tt on the extracted pump (doc/model.rst). discharge_tau fits the discharge
+    // bench at tt, the two delays are the clock generator's timers, and the overlap losses stay
+    // zero until a run supplies them.
+    real stage_res         = 115.5e3;   // ohm, one stage at the 2 MHz characterisation clock
+    real stage_gain        = 0.9696;    // open-circuit step of a stage, share of vdd
+    real packet_max        = 1.827e-12; // C, most charge a stage moves at one edge
+    real node_cap          = 4.676e-12; // F, each of v1 to v5
+    real out_cap           = 2.787e-12; // F, pump and divider on vout, beyond the load
+    real threshold         = 7.456;     // V, vout-referred trip point with vref at 1.2 V
     real divider_res       = 12.69e6;   // ohm
-    real divider_ratio     = 0.16;      // tap over vout
-    real discharge_tau     = 55.0;      // ns, every pump node and vout
+    real divider_ratio     = 0.1602;    // tap over vout
+    real discharge_tau     = 55.0;      // ns, 8.1 V to 0.5 V in 0.153 us
     real load_cap          = 10e-12;    // F
     real load_current      = 2e-9;      // A
     real strobe_delay      = 25.0;      // ns from a clk edge to the comparator strobe
@@ -49,7 +51,6 @@ module alcove_lift (
     reg  latch = 1'b0;        // comparator decision, 1 above target
     reg  strobe_tick = 1'b0;
     reg  edge_tick = 1'b0;
-    reg  clk_known = 1'b0;
     integer k, m;
 
     initial begin
@@ -70,6 +71,12 @@ module alcove_lift (
         if ($value$plusargs("edge_loss_overlap=%f", edge_loss_overlap)) ;
         if ($value$plusargs("edge_loss_gap=%f", edge_loss_gap)) ;
         holding = $value$plusargs("hold_v=%f", hold_v);
+
+        // A garbled plusarg reads as zero, which no parameter below may be.
+        if (!(stage_res > 0.0 && stage_gain > 0.0 && packet_max > 0.0 && node_cap > 0.0 && out_cap >= 0.0
+              && threshold > 0.0 && divider_res > 0.0 && divider_ratio > 0.0 && discharge_tau > 0.0
+              && load_cap > 0.0 && edge_loss_overlap >= 0.0 && edge_loss_gap >= 0.0))
+            $fatal(1, "alcove_lift: a model parameter is zero, negative or unreadable");
         for (k = 0; k <= 6; k = k + 1) node[k] = 0.0;
         if (holding) node[6] = hold_v;
         drive_outputs();
@@ -92,17 +99,12 @@ module alcove_lift (
     always @(test or vss) drive_outputs();
 
     // CLOCK
-    // Each clk edge strobes the comparator and then opens one phase edge. Edges out of x or z
-    // at time zero are not clock edges.
+    // Each clk edge strobes the comparator and then opens one phase edge. A change at time zero,
+    // out of x as a testbench sets its clock, is not an edge.
     always @(clk) begin
-        if (clk === 1'b0 || clk === 1'b1) begin
-            if (clk_known) begin
-                strobe_tick <= #(strobe_delay) !strobe_tick;
-                edge_tick <= #(edge_delay) !edge_tick;
-            end
-            clk_known = 1'b1;
-        end else begin
-            clk_known = 1'b0;
+        if ((clk === 1'b0 || clk === 1'b1) && $realtime > 0.0) begin
+            strobe_tick <= #(strobe_delay) !strobe_tick;
+            edge_tick <= #(edge_delay) !edge_tick;
         end
     end
 

@@ -56,12 +56,11 @@ that set it.
 | Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
 
 The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
-signoff/pump.toml signs off (SIGNOFF PASS). The self-test sequencer, its Icarus bench and its
-OpenROAD flow are described in doc/selftest.rst, with figures from their own `signoff sim` runs
-and not yet from a CI run. The overlap and sweep benches are described in doc/overlap.rst, with
-figures from their own runs. The model's own bench is not built yet. Its rows are open in
-signoff/pending, so the verdict of signoff/alcove_lift.toml is SIGNOFF OPEN. Runs kept outside CI
-(trip point across corners, block crossings, restart, settled pump current, comparator decisions against the time
+signoff/pump.toml signs off (SIGNOFF PASS). The real-number model (model/alcove_lift.sv) and
+its bench are described in doc/model.rst, the self-test sequencer, its Icarus bench and its
+OpenROAD flow in doc/selftest.rst, and the overlap and sweep benches in doc/overlap.rst. The
+datasheet is doc/datasheet.rst. Runs kept outside CI (trip point across
+corners, block crossings, restart, settled pump current, comparator decisions against the time
 step, bench run times) are in doc/runs.rst.
 
 ![pump array](doc/plots/pump_layout.png)
