@@ -199,7 +199,34 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - us
      - at most 50
      - buffer_startup bench (schematic)
-MODEL_ROWS
+   * - Start-up to 7.0 V, real-number model
+     - 17.5
+     - 23.3
+     - 36.5
+     - us
+     - at most 80
+     - model bench (model)
+   * - Model start-up against the transistors
+     - 0.03
+     - 0.15
+     - 4.9
+     - %
+     - at most 10
+     - model bench (model and extracted pump)
+   * - Trip point taken by the model, vout-referred
+     - 7.431
+     - 7.456
+     - 7.456
+     - V
+     - 7.1 to 7.8 (tt)
+     - model bench, trip run (schematic)
+   * - Pump current gain, crossing over non-overlapping clocks
+     - 0.03
+     - 0.08
+     - 0.22
+     - %
+     - at least 5 (stretch)
+     - overlap bench
 
 The supply current is highest at ff_hot (31.8 uA). Its row holds at tt alone, as the
 specification sets it. The crossing-clock gain over non-overlapping clocks, a stretch row, is not met (below).
@@ -214,7 +241,7 @@ en high releases the clock gate. Every clk edge then moves one phase edge into t
 each Favrat stage lifts its node by up to one vdd. From an empty output the pump is limited by
 charge, not by its output resistance, because a stage's switches cut off once its step falls
 below the pMOS threshold. Start-up to 7.0 V takes 23.5 us at tt and 35.5 us at ss_cold, with
-about 165 pC passing through the first stage.
+about 163 pC passing through the first stage at tt (doc/model.rst).
 
 The comparator's SR latch is cleared while en is low, so trip reads 0 at every enable and its
 first rise marks the end of start-up.
@@ -257,7 +284,11 @@ cycles (511.5 us) it sets done and timeout. At 2 MHz one count is 500 ns, so the
 above, 17.8 to 35.5 us, reads as counts of about 36 to 72. A tester would set bounds with margin
 beyond that range, for example 30 to 90. On the real-number model at tt the count is 54.
 
-SELFTEST_FLOW
+The sequencer takes 22 flip-flops and 1881 um2 of sky130hd cells. Through the kit's stock
+OpenROAD flow, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5% derate, it routes with no
+routing or antenna violation, a worst setup slack of 9.26 ns and a worst hold slack of 0.155 ns
+on the 500 ns clock (selftest and flow benches, doc/selftest.rst). Its bench around the model
+runs 19 cases with no failure and no unknown output.
 
 Plots
 -----
@@ -270,7 +301,13 @@ All transistor plots come from the runs of the same sign-off run, drawn by
 vout over the regulation bench at the five corners: start-up from en at 1 us, regulation, and
 the disable at 55 us. Extracted pump.
 
-PUMP_PLOT
+.. image:: plots/pump_current.png
+
+Pump current beyond the divider's draw against a held output, at the five corners. The curves
+are the real-number model with each corner's parameters from the model bench, and the points
+are the pump bench at 8.0 and 2.5 V on the extracted pump. Below the knee the pump is limited
+by charge, and the model's packet limit (the mean of a settled and an empty-chain run) sits
+above the settled 2.5 V point, most at ss_cold.
 
 .. image:: plots/crossing_seeds.png
 
@@ -297,4 +334,21 @@ Limits still open
 
 signoff/pending lists every open item with its best figure. At the time of writing:
 
-OPEN_ITEMS
+- The stretch row on crossing clocks is missed. Crossing clocks raise the extracted pump's
+  current into 8.0 V by 0.03 to 0.22% over non-overlapping clocks with the same 0.5 ns edges,
+  against 5% (doc/overlap.rst). The other stretch row is met: the model's overlap sweep peaks at
+  the crossing point.
+- A second start-up 20 us after a disable is 3.2% faster than the first at tt, against the 2%
+  of the design review, because the flying capacitors keep a little charge.
+- The pump bench at tt reads 1.4% above a run ten times longer (1% asked), and the long run has
+  not been made on the extracted pump.
+- The deep n-well junctions have no device in the schematic or in the extraction, so the
+  stress figure does not judge them against their 10.5 V rating. The last reading with the
+  diodes in place was 8.19 V of reverse bias at 2.0 V.
+- Magic's extraction adds about 46 fF of met4 over met3 in parallel with each 1 pF MIM, and the
+  extracted pump current reads about 5% above a scratch copy without them. Whether the kit's
+  MIM value already holds that coupling has not been checked.
+- Run times: a whole-circuit transient and a trip mismatch seed take longer than the design
+  review's budgets of 2.5 minutes and 3 s (doc/runs.rst).
+- The model gives the test buffer no bandwidth, offset or start-up time, and its overlap terms
+  are fitted at tt only (doc/model.rst).

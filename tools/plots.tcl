@@ -118,4 +118,52 @@ set ylabel 'phase (deg)'
 plot [join $phase {, }]
 unset multiplot"
 
+# PUMP CURRENT AGAINST OUTPUT
+# Curves from the model in held-output mode with each corner's fitted parameters, read from
+# that corner's model bench; points from the pump bench at 8.0 and 2.5 V on the extracted pump.
+set supplies {tt 1.8 ss_cold 1.6 ss_hot 1.6 ff_cold 2.0 ff_hot 2.0}
+set scales {stage_res_kohm {stage_res 1e3} stage_gain {stage_gain 1} packet_max_pc {packet_max 1e-12}
+    node_cap_pf {node_cap 1e-12} out_cap_pf {out_cap 1e-12} threshold_v {threshold 1}
+    divider_res_mohm {divider_res 1e6} divider_ratio {divider_ratio 1}}
+set binary [file join $work hold.vvp]
+if {[catch {exec iverilog -g2012 -o $binary [file join $root benches overlap_tb.sv] [file join $root model alcove_lift.sv] 2>@1} output]} {
+    fail "iverilog: $output"
+}
+set curves {}
+set points {}
+foreach corner $corners {
+    set vdd [dict get $supplies $corner]
+    set log [slurp [file join $runs model $corner command.log]]
+    set arguments [list +vdd=$vdd +vccd=$vdd]
+    dict for {figure scale} $scales {
+        if {![regexp "\n$figure = (\\S+)" "\n$log" -> value]} { fail "no $figure in the model bench at $corner" }
+        lappend arguments +[lindex $scale 0]=[expr {$value * [lindex $scale 1]}]
+    }
+    set lines {}
+    for {set hold 1.0} {$hold <= 10.0} {set hold [expr {$hold + 0.5}]} {
+        if {[catch {exec vvp -n $binary {*}$arguments +hold_v=$hold 2>@1} output]
+            || ![regexp {iout_ua = (\S+)} $output -> current]} {
+            fail "model at $corner, $hold V: $output"
+        }
+        lappend lines "$hold $current"
+    }
+    spit [file join $work model_$corner.txt] [join $lines \n]\n
+    set bench [slurp [file join $runs pump $corner run.log]]
+    if {![regexp {\niout_ua = (\S+)} $bench -> high] || ![regexp {\niout_low_ua = (\S+)} $bench -> low]} {
+        fail "no pump bench figures at $corner"
+    }
+    spit [file join $work pump_$corner.txt] "2.5 $low\n8.0 $high\n"
+    lappend curves "'[file join $work model_$corner.txt]' using 1:2 with lines lc [llength $curves] title '$corner, model'"
+    lappend points "'[file join $work pump_$corner.txt]' using 1:2 with points pt 7 lc [llength $points] title '$corner, extracted pump'"
+}
+gnuplot "set terminal pngcairo size 900,550 font ',10' noenhanced
+set output '[file join $plots pump_current.png]'
+set xlabel 'held output (V)'
+set ylabel 'pump current beyond the divider (uA)'
+set key outside right
+set grid
+set yrange \[0:*\]
+set title 'Pump current against output voltage'
+plot [join [concat $curves $points] {, }]"
+
 puts "plots written to $plots"
