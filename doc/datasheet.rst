@@ -58,8 +58,8 @@ The conditions are the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
 and 85 C, resistors and capacitors high), and ff_cold and ff_hot (2.0 V, -40 and 85 C, low). The
 load is 10 pF in parallel with 2 nA, the clock 2 MHz and vref 1.2 V through 10 kOhm. Minimum
 and maximum are taken over the corners, and typical is tt. Unless the Source column says
-otherwise, a figure comes from one whole ``signoff run signoff/alcove_lift.toml`` on the
-committed design, on the extracted pump with the other blocks on the schematic. Mismatch
+otherwise, a figure comes from the clean-clone CI run of ``signoff run`` recorded in
+doc/runs.rst (Bench run times), on the extracted pump with the other blocks on the schematic. Mismatch
 figures come from fixed seeds at tt, or at each corner where the row asks for it.
 
 .. list-table::
@@ -208,8 +208,8 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - model bench (model)
    * - Model start-up against the transistors
      - 0.03
-     - 0.15
-     - 4.9
+     - 1.09
+     - 2.73
      - %
      - at most 10
      - model bench (model and extracted pump)
@@ -293,8 +293,8 @@ runs 19 cases with no failure and no unknown output.
 Plots
 -----
 
-All transistor plots come from the runs of the same sign-off run, drawn by
-``make datasheet-plots`` (tools/plots.tcl). The overlap sweep comes from ``make sweep-overlap``.
+The plots of vout, pump current, crossing points and loop gain come from the runs of the same
+CI run, drawn by ``make datasheet-plots RUNS=...`` (tools/plots.tcl). The overlap sweep comes from ``make sweep-overlap``.
 
 .. image:: plots/vout_corners.png
 

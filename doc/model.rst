@@ -133,6 +133,13 @@ ff_cold  129.71    0.9663  1.8601     4.126    2.460      7.4560         10.785 
 ff_hot   127.36    0.9576  2.2723     4.126    2.460      7.4560         10.789        0.16024
 =======  ========  ======  =========  =======  =========  =============  ============  =======
 
+These runs were made before the phase-line wire estimate was cut to the route from the drivers
+to the drawn array (115 fF to 15 fF a line). In the clean-clone CI run on the current design the
+parameters moved by under 0.3% and the transistor start-up read 23.52, 35.54, 28.05, 20.76 and
+17.79 us (tt, ss_cold, ss_hot, ff_cold, ff_hot), the regulation bench's own figures to 0.3 ns.
+The model's start-up did not move, so the errors read 1.09, 2.73, 0.77, 0.03 and 1.57%, and the
+bench took 142 to 191 s a corner by its folders' times, with every core busy.
+
 The model lands within 5% of the transistors at every corner, against the 10% of
 model_agreement. It is latest at ss_cold, by 4.9%. The CPU times varied with the machine's
 load: the same bench took 188 s at ss_cold and 240 s at ss_hot in earlier runs of a pump deck

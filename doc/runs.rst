@@ -215,36 +215,48 @@ Bench run times
 ---------------
 
 Times come from one run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, one
-ngspice thread a run. The whole of CI took 813 s of wall time (13.6 minutes) and 6146 s of CPU
-(102.4 minutes, from ``/usr/bin/time`` around ``.ci/run``), against the aim of 25 minutes and
-100 CPU minutes. A run's time is read from the start and end of its folder (1 s resolution), and
-with every core busy it is close to its CPU time. A second clean-clone run of the same design,
-with only documents changed, took 743 s of wall time and 5632 s of CPU (93.9 minutes), so one
-run lands either side of the 100 CPU minutes, mostly by how often the divider guard reruns a
-regulation run.
+ngspice thread a run, on the design with the model, the sequencer, its flow and the overlap
+benches in place. The whole of CI took 762 s of wall time (12.7 minutes) and 4774 s of CPU
+(79.6 minutes, from ``/usr/bin/time`` around ``.ci/run``), against the aim of 30 minutes and the
+150 CPU minutes that a run may use. Both configurations signed off (SIGNOFF PASS). A run's time
+is read from the start and end of its folder (1 s resolution), and with every core busy it is
+close to its CPU time. The model bench runs two ngspice processes at once for part of its run,
+so its CPU time is somewhat above its folder time.
 
 =====================  =====  ==============  ========  ==============
-Bench                  Runs   Mean a run (s)  Most (s)  Sum (CPU min)
+Bench                  Runs   Mean a run (s)  Most (s)  Sum (min)
 =====================  =====  ==============  ========  ==============
-regulation             8      460             502       61.3
-crossing               405    3.5             6.2       23.6
-trip                   45     8.6             12.6      6.5
-pump                   5      48              52        4.0
-pump (signoff/pump)    5      40              42        3.3
-buffer                 205    0.9             2.1       3.0
-discharge              5      2.7             3.1       0.2
-buffer_startup         5      2.1             2.7       0.2
+regulation             8      232             247       30.9
+model                  5      167             191       13.9
+crossing               405    2.0             3.5       13.5
+overlap                5      47              57        3.9
+trip                   40     5.1             6.2       3.4
+flow                   1      148             148       2.5
+pump                   5      27              29        2.2
+pump (signoff/pump)    5      27              28        2.2
+buffer                 205    0.6             1.3       1.9
+sweep                  1      99              99        1.7
+discharge              5      1.7             1.8       0.1
+buffer_startup         5      1.6             2.1       0.1
+selftest               1      3.1             3.1       0.1
 =====================  =====  ==============  ========  ==============
 
-The pump configuration's DRC took 49 s, LVS 8 s and extraction 7 s, and its layout fault 6 s.
-The buffer fault took 2 s. The regulation run is 75.5 us long. Its cost fell from about 900 s a
-run in the first cut to 460 s, by the 25-unit divider, one enable in place of two, and a bench
-clock that stops 5 us into the disable. Each of its runs still misses the design review's 2.5
-minutes, and the whole run misses the 100 CPU minutes by 2.4 minutes. Both misses are listed in
-signoff/pending. A scratch run of 12 us at tt with the divider units replaced by plain resistors
-took 50 s of analysis against 82 s, so the kit's behavioural resistor body still costs about 40%
-of a whole-circuit transient. A scratch run with reltol 2e-3 was 38% faster but let the
-comparator trip early at 9.7 us with vout near 3.5 V, so the default tolerance stays.
+The faults took 111 s (the divider fault, one model run at tt), 2 s (the buffer's Miller
+capacitor) and 2 s (the sequencer), and the pump configuration's DRC 27 s, LVS 4 s, extraction
+4 s and its layout fault 4 s. The flow ran on two cores.
+
+Every bench ran in about half the time of the two earlier CI runs of the pump issue, the trip
+and crossing benches included, whose circuits did not change. The difference therefore lies
+mostly in the machine's load and speed, not in the design. The earlier runs took 813 s and
+743 s of wall time and 102.4 and 93.9 CPU minutes, with regulation at 460 s a run, crossing at
+3.5 s and a trip seed at 8.6 s. The regulation run is 75.5 us long. Its cost fell from about
+900 s a run in the first cut by the 25-unit divider, one enable in place of two, and a bench
+clock that stops 5 us into the disable. At 232 s it still misses the design review's 2.5
+minutes, and a trip seed at 5.1 s misses its 3 s. Both are listed in signoff/pending. A scratch
+run of 12 us at tt with the divider units replaced by plain resistors took 50 s of analysis
+against 82 s, so the kit's behavioural resistor body still costs about 40% of a whole-circuit
+transient. A scratch run with reltol 2e-3 was 38% faster but let the comparator trip early at
+9.7 us with vout near 3.5 V, so the default tolerance stays.
 
 Comparator decisions and the time step
 --------------------------------------

@@ -32,36 +32,48 @@ that set it.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| Regulated output, mean, typical | 6.9 to 8.1 V | 7.508 V | tt | 7.508 V |
-| Regulated output, mean | 6.9 to 8.1 V | 7.490 V to 7.530 V | every corner | |
-| Start-up to 7.0 V, 10 pF and 2 nA | at most 80 us | 35.1 us | ss_cold | 18.0 us |
-| Regulated output, lowest, ripple included | at least 6.9 V | 7.406 V | ss_hot | 7.437 V |
-| Regulated output, highest, first trip included | at most 8.1 V | 7.646 V | ff_hot | 7.548 V |
+| Regulated output, mean, typical | 6.9 to 8.1 V | 7.506 V | tt | 7.506 V |
+| Regulated output, mean | 6.9 to 8.1 V | 7.487 V to 7.527 V | every corner | |
+| Start-up to 7.0 V, 10 pF and 2 nA | at most 80 us | 35.5 us | ss_cold | 17.8 us |
+| Regulated output, lowest, ripple included | at least 6.9 V | 7.402 V | ss_hot | 7.435 V |
+| Regulated output, highest, first trip included | at most 8.1 V | 7.662 V | ff_hot | 7.530 V |
 | Trip point sigma, comparator and divider mismatch | at most 0.2 V | 0.031 V | tt, 40 seeds | |
-| Supply current, regulated, test mode off | at most 40 uA | 19.9 uA | tt | |
+| Supply current, regulated, test mode off | at most 40 uA | 19.7 uA | tt | |
 | Output below 0.5 V after disable | at most 20 us | 0.35 us | ss_hot | 0.15 us |
 | Highest pump node 20 us after disable (project row) | at most 0.5 V | 58 uV | ss_hot | 11 uV |
-| p-well above its deep n-well, whole run (project row) | at most 0.3 V | 12.9 mV | ff_hot | 2.4 mV |
+| p-well above its deep n-well, whole run (project row) | at most 0.3 V | 27.5 mV | ff_hot | 2.7 mV |
 | Discharge bench, from 8.1 V, output below 0.5 V (project row) | at most 20 us | 0.35 us | ss_hot | 0.16 us |
 | Discharge bench, highest pump node after 20 us (project row) | at most 0.5 V | 58 uV | ss_hot | 11 uV |
 | Device voltage against kit rating, 2.0 V, whole run | at most 100% | 84.3% (a stage 6 MIM) | ff_hot | 82.1% |
 | Pump current into 8.0 V beyond the divider | at least 1 uA | 3.77 uA | ss_cold | 6.52 uA |
 | Pump current into 8.0 V, pump configuration alone (extracted) | at least 1 uA | 3.77 uA | ss_cold | 6.52 uA |
-| Crossing, phi1 rising and phi2 falling, share of vdd | 0.3 to 0.7 | 0.539 | ss_hot | 0.489 |
-| Crossing, phi1 falling and phi2 rising, share of vdd | 0.3 to 0.7 | 0.541 | ss_hot | 0.489 |
-| Crossing, rising, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.544 | 85 C, seed 28 | 0.502 |
-| Crossing, falling, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.543 | 85 C, seed 110 | 0.503 |
+| Crossing, phi1 rising and phi2 falling, share of vdd | 0.3 to 0.7 | 0.546 | ss_hot | 0.491 |
+| Crossing, phi1 falling and phi2 rising, share of vdd | 0.3 to 0.7 | 0.547 | ss_hot | 0.490 |
+| Crossing, rising, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.549 | 85 C, seed 28 | 0.506 |
+| Crossing, falling, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.550 | 85 C, seed 110 | 0.507 |
 | Test pin error, mean and 3 sigma, 40 seeds | -20 to 20 mV | -4.80 mV | ss_hot | |
 | Test buffer phase margin, 30 pF and 100 kOhm | at least 55 deg | 74.6 deg | ff_cold | 84.9 deg |
 | Test buffer start-up to within 20 mV | at most 50 us | 5.94 us | ss_cold | 1.39 us |
+| Model start-up to 7.0 V (model) | at most 80 us | 36.5 us | ss_cold | 17.5 us |
+| Model start-up against the transistors | at most 10% | 2.73% | ss_cold | 0.03% |
+| Trip point taken by the model (project row, schematic) | 7.1 to 7.8 V | 7.456 V | tt | |
+| Self-test bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus, 19 cases | |
+| Sequencer flow, worst setup and hold slack, slow and fast | at least 0 ns | 9.26 ns and 0.155 ns | OpenROAD, 5% derate | |
+| Sequencer flow, routing and antenna violations | 0 | 0 | OpenROAD | |
+| Crossing over non-overlapping clocks, pump current (stretch) | at least 5% | 0.03% (missed) | ff_cold | 0.22% |
+| Model overlap sweep peak against the crossing point (stretch) | within 1 ns | 0 ns | tt | |
 
-The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same run, and
-signoff/pump.toml signs off (SIGNOFF PASS). The real-number model (model/alcove_lift.sv) and
-its bench are described in doc/model.rst, the self-test sequencer, its Icarus bench and its
+Both configurations sign off: signoff/alcove_lift.toml and signoff/pump.toml end with SIGNOFF
+PASS. The pump array (72441 um2) passes Magic's and KLayout's DRC and netgen LVS in the same
+run. The four planted faults (a Miller capacitor in the buffer, a divider unit of the wrong
+width, a sequencer that arms on the stale trip, and a missing via in the pump layout) are each
+caught by their rows. The stretch row on crossing clocks is missed (doc/overlap.rst), and the
+project's own open items are in signoff/pending. The real-number model (model/alcove_lift.sv)
+and its bench are described in doc/model.rst, the self-test sequencer, its Icarus bench and its
 OpenROAD flow in doc/selftest.rst, and the overlap and sweep benches in doc/overlap.rst. The
-datasheet is doc/datasheet.rst. Runs kept outside CI (trip point across
-corners, block crossings, restart, settled pump current, comparator decisions against the time
-step, bench run times) are in doc/runs.rst.
+datasheet is doc/datasheet.rst. Runs kept outside CI (trip point across corners, block
+crossings, restart, settled pump current, comparator decisions against the time step, bench run
+times) are in doc/runs.rst.
 
 ![pump array](doc/plots/pump_layout.png)
 
@@ -70,8 +82,8 @@ The drawn pump array, six stages from vdd (left) to vout (right), written by `ma
 ![vout at the five corners](doc/plots/vout_corners.png)
 
 vout over the regulation bench at the five corners, on the extracted pump with the other blocks
-on the schematic, drawn by `make datasheet-plots` from the runs of one `signoff run` on
-signoff/alcove_lift.toml: start-up from en at 1 us, regulation, and the disable at 55 us.
+on the schematic, drawn by `make datasheet-plots` from the runs of the CI run recorded in
+doc/runs.rst: start-up from en at 1 us, regulation, and the disable at 55 us.
 
 ## Ports
 
@@ -104,7 +116,7 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | `make selftest` | the self-test sequencer's Icarus bench around the real-number model. Prints each case, the failures and the unknown outputs, and fails on any of either (a few seconds) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow to a routed design in build/flow/ and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations (about 1.5 minutes on two cores) |
 | `make sweep-overlap` | transistor points of pump current against phase overlap on the extracted pump, the model's overlap terms fitted to them, and the model's sweep from 5 ns of gap to 5 ns of overlap at tt, written to doc/overlap_sweep.csv and doc/plots/overlap_sweep.png (about 100 s of CPU, doc/overlap.rst) |
-| `make datasheet-plots` | redraws the datasheet's plots of vout at the five corners, the crossing points over 200 seeds and the buffer's loop gain from the runs of a whole `signoff run signoff/alcove_lift.toml` (RUNS=build/signoff/alcove_lift/spec by default), in a few seconds |
+| `make datasheet-plots` | redraws the datasheet's plots of vout at the five corners, pump current against output voltage (the model in Icarus beside the pump bench), the crossing points over 200 seeds and the buffer's loop gain from the runs of a whole `signoff run signoff/alcove_lift.toml` (RUNS=build/signoff/alcove_lift/spec by default), in under a minute |
 
 The two stretch rows on crossing clocks are recorded in doc/overlap.rst. Crossing clocks raise the
 extracted pump's current into 8.0 V by 0.03 to 0.22% over non-overlapping clocks with the same
