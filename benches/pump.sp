@@ -69,9 +69,10 @@ set num_threads=1
 save i(vhold)
 
 * The clockgen timers need 1 ns steps. At 2 ns they drop or add an edge now and then.
-* Averages run over whole clk periods, 4 at 8.0 V and 5 at 2.5 V, after the settling.
-tran 1n 3.01u
-meas tran i_high avg i(vhold) from=1.01u to=3.01u > /dev/null
+* Averages run over whole clk periods, 4 at 8.0 V and 5 at 2.5 V, after the settling. The
+* pump nodes settle with a time constant near 2 us, so the 8.0 V average starts at 3 us.
+tran 1n 5.01u
+meas tran i_high avg i(vhold) from=3.01u to=5.01u > /dev/null
 let high_ua = i_high*1e6
 set iout_ua = "$&high_ua"
 alterparam vhold=2.5

@@ -81,26 +81,31 @@ not reach. This is a listed miss in signoff/pending.
 Settled pump current
 --------------------
 
-The pump bench averages four clock periods after 1 us of settling from set initial voltages.
-``tclsh tools/settle.tcl CORNER schematic`` runs it as signoff does and then runs the same deck
-with ten times the settling and averaging (10 us and 20 us), with a probe source in series with
-the divider. The ideal bound is 2 f C (7 vdd - 8.0 V) / 6 with the kit's MIM at the corner, and
-the share adds the divider's draw to the pump current. On the schematic:
+The pump bench averages four clock periods after 3 us of settling from set initial voltages.
+``tclsh tools/settle.tcl CORNER`` runs it as signoff does, on the extracted pump, and then runs
+the same deck with ten times the settling and averaging (30 us and 20 us), with a probe source in
+series with the divider. ``tclsh tools/settle.tcl CORNER schematic`` does the same on the
+schematic. The ideal bound is 2 f C (7 vdd - 8.0 V) / 6 with the kit's MIM at the corner, and
+the share adds the divider's draw to the pump current.
 
-=======  ============  ===========  ======  ============  =========  ==========  =========
-Corner   Bench (uA)    Long (uA)    Change  Divider (uA)  Ideal (uA)  Share bench Share long
-=======  ============  ===========  ======  ============  =========  ==========  =========
-tt       5.4926        5.4146       -1.42%  0.6302        6.1333     99.8%       98.6%
-ss_hot   4.2012        4.1639       -0.89%  0.5485        4.7787     99.4%       98.6%
-=======  ============  ===========  ======  ============  =========  ==========  =========
+=========  =======  ==========  =========  ======  ============  ==========  ===========  ==========
+Pump       Corner   Bench (uA)  Long (uA)  Change  Divider (uA)  Ideal (uA)  Share bench  Share long
+=========  =======  ==========  =========  ======  ============  ==========  ===========  ==========
+extracted  tt       5.5518      5.5293     -0.41%  0.6309        6.1333      100.8%       100.4%
+extracted  ss_hot   4.2030      4.1966     -0.15%  0.5481        4.7787      99.4%        99.3%
+schematic  tt       5.4471      5.4166     -0.56%  0.6302        6.1333      99.1%        98.6%
+schematic  ss_hot   4.1779      4.1677     -0.24%  0.5483        4.7787      98.9%        98.7%
+=========  =======  ==========  =========  ======  ============  ==========  ===========  ==========
 
-At ss_hot the bench agrees with the long run within 1%. At tt it reads 1.4% high, so four
-periods after 1 us are not quite settled there. This is a listed miss in signoff/pending. The
-settled pump delivers 98.6% of the ideal bound at both corners.
+The bench agrees with the long run within 0.6% on both views and at both corners, inside the 1%
+asked. On the extracted pump the current passes the ideal bound, because Magic's extraction adds
+about 46 fF of met4 over met3 beside each 1 pF MIM, which the bound does not count (listed in
+signoff/pending). Against a bound with 1.046 pF units the extracted pump would deliver about 96%
+at tt.
 
-On the extracted pump the ten-times run was not made, for lack of time. The CI run's pump bench
-on the extracted array read 3.767 uA (ss_cold) to 6.523 uA across the five corners. Its share of
-the ideal bound on the extracted pump is still to be recorded, and is listed in signoff/pending.
+An earlier bench averaged from 1 us and read 1.4% above the long run at tt on the schematic
+(5.4926 against 5.4146 uA) and 0.9% at ss_hot, because the pump nodes settle with a time
+constant near 2 us. The failure note "Pump bench above its settled current" has the details.
 
 Block crossings
 ---------------

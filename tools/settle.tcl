@@ -56,8 +56,8 @@ set deck [slurp [file join $run run.sp]]
 set edits {
     "xdivider vout tap 0 divider" "vdivider vout divider_top 0\nxdivider divider_top tap 0 divider"
     "save i(vhold)" "save i(vhold) i(vdivider)"
-    "tran 1n 3.01u" "tran 1n 30.01u"
-    "meas tran i_high avg i(vhold) from=1.01u to=3.01u > /dev/null" "meas tran i_high avg i(vhold) from=10.01u to=30.01u\nmeas tran i_divider avg i(vdivider) from=10.01u to=30.01u\necho \"divider_ua = \$&i_divider\""
+    "tran 1n 5.01u" "tran 1n 50.01u"
+    "meas tran i_high avg i(vhold) from=3.01u to=5.01u > /dev/null" "meas tran i_high avg i(vhold) from=30.01u to=50.01u\nmeas tran i_divider avg i(vdivider) from=30.01u to=50.01u\necho \"divider_ua = \$&i_divider\""
 }
 foreach {old new} $edits {
     if {[string first $old $deck] < 0} { fail "the pump bench no longer holds '$old'" }
