@@ -9,20 +9,20 @@ only through trip, so it never touches vdd.
 Ports
 -----
 
-==============  =========  ===============================================================
-Port            Direction  Function
-==============  =========  ===============================================================
-clk             input      2 MHz clock, the same clock that drives the macro
-rst_n           input      asynchronous reset, active low, clears every flop
-en              input      the macro's enable, asynchronous to clk
-trip            input      the macro's comparator output, asynchronous to clk
-low_bound[9:0]  input      lowest passing count, in clk cycles
-high_bound[9:0] input      highest passing count, in clk cycles
-done            output     1 once a run has ended, by a trip or by the time-out
-pass            output     1 when the run ended on a trip with low_bound <= count <= high_bound
-timeout         output     1 when no trip came within 1023 cycles (done is then 1 and pass 0)
-count[9:0]      output     cycles from the en rise to the trip rise, valid while done is 1
-==============  =========  ===============================================================
+================  =========  ===============================================================
+Port              Direction  Function
+================  =========  ===============================================================
+clk               input      2 MHz clock, the same clock that drives the macro
+rst_n             input      asynchronous reset, active low, clears every flop
+en                input      the macro's enable, asynchronous to clk
+trip              input      the macro's comparator output, asynchronous to clk
+low_bound[9:0]    input      lowest passing count, in clk cycles
+high_bound[9:0]   input      highest passing count, in clk cycles
+done              output     1 once a run has ended, by a trip or by the time-out
+pass              output     1 when the run ended on a trip with low_bound <= count <= high_bound
+timeout           output     1 when no trip came within 1023 cycles (done is then 1 and pass 0)
+count[9:0]        output     cycles from the en rise to the trip rise, valid while done is 1
+================  =========  ===============================================================
 
 The bounds are pin straps. They must be stable while a run is open, because they are read on
 the edge that ends it. Bounds with low_bound above high_bound pass nothing.
