@@ -58,7 +58,7 @@ The conditions are the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
 and 85 C, resistors and capacitors high), and ff_cold and ff_hot (2.0 V, -40 and 85 C, low). The
 load is 10 pF in parallel with 2 nA, the clock 2 MHz and vref 1.2 V through 10 kOhm. Minimum
 and maximum are taken over the corners, and typical is tt. Unless the Source column says
-otherwise, a figure comes from the clean-clone CI run of ``signoff run`` recorded in
+otherwise, a figure comes from the second clean-clone CI run of ``signoff run`` recorded in
 doc/runs.rst (Bench run times), on the extracted pump with the other blocks on the schematic. Mismatch
 figures come from fixed seeds at tt, or at each corner where the row asks for it.
 
@@ -117,8 +117,8 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - regulation bench
    * - Pump current into 8.0 V, beyond the divider
      - 3.77
-     - 5.58
-     - 6.52
+     - 5.55
+     - 6.47
      - uA
      - at least 1
      - pump bench

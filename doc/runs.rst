@@ -246,6 +246,14 @@ buffer_startup         5      1.6             2.1       0.1
 selftest               1      3.1             3.1       0.1
 =====================  =====  ==============  ========  ==============
 
+A second clean-clone run came after the pump bench's settling grew from 1 to 3 us, the only
+change to any bench. It took 927 s of wall time (15.4 minutes) and 6014 s of CPU (100.2
+minutes). Every bench took about 20% longer than in the table above, the unchanged ones
+included: regulation 279 s a run (302 s at most), model 236 s, crossing 2.4 s, a trip seed
+6.0 s, and the flow 192 s. The pump bench took 39 s a run (35 s in signoff/pump.toml). All its
+figures but pump_current were the same to the last digit, and both configurations signed off
+again. The figures in the README and the datasheet come from this second run.
+
 The faults took 111 s (the divider fault, one model run at tt), 2 s (the buffer's Miller
 capacitor) and 2 s (the sequencer), and the pump configuration's DRC 27 s, LVS 4 s, extraction
 4 s and its layout fault 4 s. The flow ran on two cores.

@@ -22,7 +22,7 @@ tap to a test pin for a production tester.
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run` on signoff/alcove_lift.toml and
+Every figure below comes from the latest CI run of `signoff run` (doc/runs.rst, Bench run times) on signoff/alcove_lift.toml and
 signoff/pump.toml, at the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40
 and 85 C, resistors and capacitors high), ff_cold and ff_hot (2.0 V, -40 and 85 C, low). The pump
 array is drawn, so every bench that holds the pump (regulation, pump, crossing, discharge) runs on
@@ -45,8 +45,8 @@ that set it.
 | Discharge bench, from 8.1 V, output below 0.5 V (project row) | at most 20 us | 0.35 us | ss_hot | 0.16 us |
 | Discharge bench, highest pump node after 20 us (project row) | at most 0.5 V | 58 uV | ss_hot | 11 uV |
 | Device voltage against kit rating, 2.0 V, whole run | at most 100% | 84.3% (a stage 6 MIM) | ff_hot | 82.1% |
-| Pump current into 8.0 V beyond the divider | at least 1 uA | 3.77 uA | ss_cold | 6.52 uA |
-| Pump current into 8.0 V, pump configuration alone (extracted) | at least 1 uA | 3.77 uA | ss_cold | 6.52 uA |
+| Pump current into 8.0 V beyond the divider | at least 1 uA | 3.77 uA | ss_cold | 6.47 uA |
+| Pump current into 8.0 V, pump configuration alone (extracted) | at least 1 uA | 3.77 uA | ss_cold | 6.47 uA |
 | Crossing, phi1 rising and phi2 falling, share of vdd | 0.3 to 0.7 | 0.546 | ss_hot | 0.491 |
 | Crossing, phi1 falling and phi2 rising, share of vdd | 0.3 to 0.7 | 0.547 | ss_hot | 0.490 |
 | Crossing, rising, 200 seeds at 1.6 V, -40 and 85 C | 0.3 to 0.7 | 0.549 | 85 C, seed 28 | 0.506 |

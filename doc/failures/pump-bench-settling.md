@@ -13,4 +13,5 @@ runs showed, so half a time constant of the start-up error was still in the aver
 
 The 8.0 V average now runs from 3 to 5 us. The bench agrees with the tenfold run within 0.6%
 at tt and ss_hot, on the schematic and on the extracted pump ("Recorded runs", Settled pump
-current). Each run costs about 60% more, a few seconds of CPU at each corner.
+current). A run took 32 to 44 s in the next CI run, against 27 to 29 s before, on a machine that ran
+every bench about 20% slower that time.
