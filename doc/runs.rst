@@ -258,9 +258,10 @@ The faults took 111 s (the divider fault, one model run at tt), 2 s (the buffer'
 capacitor) and 2 s (the sequencer), and the pump configuration's DRC 27 s, LVS 4 s, extraction
 4 s and its layout fault 4 s. The flow ran on two cores.
 
-Every bench ran in about half the time of the two earlier CI runs of the pump issue, the trip
-and crossing benches included, whose circuits did not change. The difference therefore lies
-mostly in the machine's load and speed, not in the design. The earlier runs took 813 s and
+Every bench ran in about half the time of the two earlier CI runs, made before the model and
+the sequencer. That includes the trip bench, whose circuit did not change, and the buffer and
+crossing benches, which changed only by the smaller phase-line estimate. The difference
+therefore lies mostly in the machine's load and speed, not in the design. The earlier runs took 813 s and
 743 s of wall time and 102.4 and 93.9 CPU minutes, with regulation at 460 s a run, crossing at
 3.5 s and a trip seed at 8.6 s. The regulation run is 75.5 us long. Its cost fell from about
 900 s a run in the first cut by the 25-unit divider, one enable in place of two, and a bench
