@@ -259,8 +259,8 @@ capacitor) and 2 s (the sequencer), and the pump configuration's DRC 27 s, LVS 4
 4 s and its layout fault 4 s. The flow ran on two cores.
 
 Every bench ran in about half the time of the two earlier CI runs, made before the model and
-the sequencer. That includes the trip bench, whose circuit did not change, and the buffer and
-crossing benches, which changed only by the smaller phase-line estimate. The difference
+the sequencer. That includes the trip and buffer benches, whose circuits did not change, and the
+crossing bench, which changed only by the smaller phase-line estimate. The difference
 therefore lies mostly in the machine's load and speed, not in the design. The earlier runs took 813 s and
 743 s of wall time and 102.4 and 93.9 CPU minutes, with regulation at 460 s a run, crossing at
 3.5 s and a trip seed at 8.6 s. The regulation run is 75.5 us long. Its cost fell from about
