@@ -252,7 +252,9 @@ minutes). Every bench took about 20% longer than in the table above, the unchang
 included: regulation 279 s a run (302 s at most), model 236 s, crossing 2.4 s, a trip seed
 6.0 s, and the flow 192 s. The pump bench took 39 s a run (35 s in signoff/pump.toml). All its
 figures but pump_current were the same to the last digit, and both configurations signed off
-again. The figures in the README and the datasheet come from this second run.
+again. The figures in the README and the datasheet come from this second run. A third run on
+the same design, with only documents changed, took 727 s of wall time and 4564 s of CPU (76.1
+minutes) and gave the same figures in every row.
 
 The faults took 111 s (the divider fault, one model run at tt), 2 s (the buffer's Miller
 capacitor) and 2 s (the sequencer), and the pump configuration's DRC 27 s, LVS 4 s, extraction
