@@ -26,8 +26,11 @@ proc spit {path text} {
     close $handle
 }
 
-proc gnuplot {script} {
-    if {[catch {exec gnuplot << $script 2>@1} output]} { fail "gnuplot: $output" }
+# Draws one PNG under doc/plots, HEIGHT pixels high, from the gnuplot commands in SCRIPT.
+proc draw {name height script} {
+    global plots
+    set prologue "set terminal pngcairo size 900,$height font ',10' noenhanced\nset output '[file join $plots $name]'\nset grid\n"
+    if {[catch {exec gnuplot << "$prologue$script" 2>@1} output]} { fail "gnuplot: $output" }
 }
 
 if {[llength $argv] != 1} { fail "usage: tclsh tools/plots.tcl RUNS" }
@@ -51,13 +54,10 @@ foreach corner $corners {
     }
     lappend curves "'$data' using (\$1*1e6):2 with lines title '$corner'"
 }
-gnuplot "set terminal pngcairo size 900,500 font ',10' noenhanced
-set output '[file join $plots vout_corners.png]'
-set xlabel 'time (us)'
+draw vout_corners.png 500 "set xlabel 'time (us)'
 set ylabel 'vout (V)'
 set xrange \[0:75\]
 set key bottom right
-set grid
 set title 'vout at the five corners, regulation bench, extracted pump'
 plot [join $curves {, }]"
 
@@ -80,13 +80,10 @@ foreach temp {-40 85} {
     }
     spit [file join $work crossing_$temp.txt] [join [lsort -integer -index 0 $lines] \n]\n
 }
-gnuplot "set terminal pngcairo size 900,500 font ',10' noenhanced
-set output '[file join $plots crossing_seeds.png]'
-set xlabel 'mismatch seed'
+draw crossing_seeds.png 500 "set xlabel 'mismatch seed'
 set ylabel 'crossing (share of vdd)'
 set yrange \[0.25:0.75\]
 set key outside right
-set grid
 set title 'Crossing points over 200 seeds at 1.6 V, extracted pump'
 plot 0.3 with lines lc 'black' dt 2 title 'limits', 0.7 with lines lc 'black' dt 2 notitle, \\
     '[file join $work crossing_-40.txt]' using 1:2 with points pt 7 ps 0.4 title 'rising, -40 C', \\
@@ -103,11 +100,8 @@ foreach corner $corners {
     lappend gain "'$data' using 1:2 every ::1 with lines title '$corner'"
     lappend phase "'$data' using 1:3 every ::1 with lines title '$corner'"
 }
-gnuplot "set terminal pngcairo size 900,700 font ',10' noenhanced
-set output '[file join $plots buffer_loop.png]'
-set multiplot layout 2,1 title 'Test buffer loop gain, 30 pF and 100 kOhm, schematic'
+draw buffer_loop.png 700 "set multiplot layout 2,1 title 'Test buffer loop gain, 30 pF and 100 kOhm, schematic'
 set logscale x
-set grid
 set xrange \[1e3:1e8\]
 set format x '%.0e'
 set ylabel 'gain (dB)'
@@ -156,12 +150,9 @@ foreach corner $corners {
     lappend curves "'[file join $work model_$corner.txt]' using 1:2 with lines lc [llength $curves] title '$corner, model'"
     lappend points "'[file join $work pump_$corner.txt]' using 1:2 with points pt 7 lc [llength $points] title '$corner, extracted pump'"
 }
-gnuplot "set terminal pngcairo size 900,550 font ',10' noenhanced
-set output '[file join $plots pump_current.png]'
-set xlabel 'held output (V)'
+draw pump_current.png 550 "set xlabel 'held output (V)'
 set ylabel 'pump current beyond the divider (uA)'
 set key outside right
-set grid
 set yrange \[0:*\]
 set title 'Pump current against output voltage'
 plot [join [concat $curves $points] {, }]"
