@@ -140,6 +140,11 @@ parameters moved by under 0.3% and the transistor start-up read 23.52, 35.54, 28
 The model's start-up did not move, so the errors read 1.09, 2.73, 0.77, 0.03 and 1.57%, and the
 bench took 142 to 191 s a corner by its folders' times, with every core busy.
 
+The whole trajectory agrees, not only the 7.0 V point. At tt the model, at its default
+parameters, passes 2, 4, 6 and 7 V at 4.01, 10.01, 18.51 and 23.26 us after enable
+(model/startup_tb.sv with +target), and the transistors in the second CI run's regulation bench
+at 4.02, 10.52, 18.53 and 23.52 us, within 5% at 4 V and within 1.1% elsewhere.
+
 The model lands within 5% of the transistors at every corner, against the 10% of
 model_agreement. It is latest at ss_cold, by 4.9%. The CPU times varied with the machine's
 load: the same bench took 188 s at ss_cold and 240 s at ss_hot in earlier runs of a pump deck
