@@ -254,9 +254,10 @@ included: regulation 279 s a run (302 s at most), model 236 s, crossing 2.4 s, a
 figures but pump_current were the same to the last digit, and both configurations signed off
 again. The figures in the README and the datasheet come from this second run. A third run on
 the same design, with only documents changed, took 727 s of wall time and 4564 s of CPU (76.1
-minutes) and gave the same figures in every row. The three runs used 76 to 100 CPU minutes, inside
-the 150 that one CI run may use. On a machine with two cores that is about 40 to 50 minutes of
-wall time, since the longest single run (a regulation run, 302 s at most) is far shorter than
+minutes) and gave the same figures in every row. A fourth, after a change to the plot script
+alone, took 933 s of wall time and 6261 s of CPU (104.4 minutes), again with the same figures.
+The four runs used 76 to 104 CPU minutes, inside the 150 that one CI run may use. On a machine
+with two cores that is about 40 to 55 minutes of wall time, since the longest single run (a regulation run, 302 s at most) is far shorter than
 the whole, and inside the 120 minutes after which a run does not land.
 
 The faults took 111 s (the divider fault, one model run at tt), 2 s (the buffer's Miller
