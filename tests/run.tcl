@@ -229,6 +229,66 @@ puts $handle "progress: 1e-0x5 s"
 close $handle
 check progress/follow_garbled [catch {follow_log $log $offset}] "accepted a garbled progress line"
 
+# DECISION CHECK
+# Each case gives the named nets as sources, or a stress.raw of its own, or neither. The expect
+# file names the prefix and then either the counts of a clean run, the events of a void run in
+# order (kind and time in us, to within 1 ns), or "fail" with a word of the refusal.
+foreach case [lsort [glob -directory [file join $root tests cases decisions] -type d *]] {
+    set name decisions/[file tail $case]
+    set work [file join [pwd] build tests $name]
+    file delete -force $work
+    file mkdir $work
+    set expect [split [string trim [read [set handle [open [file join $case expect]]]]] \n]
+    close $handle
+
+    if {[file exists [file join $case waves.sp]]} {
+        set handle [open [file join $case waves.sp]]
+        set deck [read $handle]
+        close $handle
+        set handle [open [file join $work waves.sp] w]
+        puts $handle "$deck\n.control\nset num_threads=1\nrun\nwrite stress.raw\n.endc\n.end"
+        close $handle
+        cd $work
+        catch {exec ngspice -b waves.sp >& waves.log}
+        cd $root
+    } elseif {[file exists [file join $case stress.raw]]} {
+        file copy [file join $case stress.raw] [file join $work stress.raw]
+    }
+
+    if {[lindex $expect 0 0] ne "prefix"} {
+        check $name 0 "the expect file does not begin with the prefix"
+        continue
+    }
+    set prefix [lindex $expect 0 1]
+    set ::env(SIGNOFF_DIR) $work
+    set status [catch {exec tclsh [file join $root tools decisions.tcl] report $prefix 2>@1} output]
+    set got_events [regexp -all -inline -line {^decisions: (\w+) at (\S+) us:} $output]
+    set ok 0
+    set want_events {}
+    foreach line [lrange $expect 1 end] {
+        switch -- [lindex $line 0] {
+            checked {
+                set ok [expr {$status == 0 && [regexp {^decisions: (\d+) strobe pulses and (\d+) windows checked, no event$} \
+                    [string trim $output] -> pulses windows] && "$pulses $windows" eq [lrange $line 1 2]}]
+            }
+            fail {
+                set ok [expr {$status != 0 && [llength $got_events] == 0 && [string first [lindex $line 1] $output] >= 0}]
+            }
+            event { lappend want_events [lrange $line 1 2] }
+            default { set ok 0; set want_events {}; break }
+        }
+    }
+    if {[llength $want_events] > 0} {
+        set ok [expr {$status != 0 && [string match "*run void*" $output] && [llength $got_events] == 3 * [llength $want_events]}]
+        foreach want $want_events {-> kind time} $got_events {
+            if {!$ok} { break }
+            lassign $want want_kind want_time
+            set ok [expr {$kind eq $want_kind && [string is double -strict $time] && abs($time - $want_time) <= 0.001}]
+        }
+    }
+    check $name $ok "expected [join [lrange $expect 1 end] {, }], got: $output"
+}
+
 # OTHER PARTS
 # Each file under tests/parts adds its own cases through check, with $root set.
 foreach part [lsort [glob -nocomplain -directory [file join $root tests parts] *.tcl]] {
