@@ -230,9 +230,10 @@ close $handle
 check progress/follow_garbled [catch {follow_log $log $offset}] "accepted a garbled progress line"
 
 # DECISION CHECK
-# Each case gives the named nets as sources, or a stress.raw of its own, or neither. The expect
-# file names the prefix and then either the counts of a clean run, the events of a void run in
-# order (kind and time in us, to within 1 ns), or "fail" with a word of the refusal.
+# Each case gives the named nets as sources, or a raw file of its own (raw.txt, because git
+# ignores *.raw), or neither. The expect file names the prefix and then either the counts of a
+# clean run, the events of a void run in order (kind and time in us, to within 1 ns), or "fail"
+# with a word of the refusal.
 foreach case [lsort [glob -directory [file join $root tests cases decisions] -type d *]] {
     set name decisions/[file tail $case]
     set work [file join [pwd] build tests $name]
@@ -251,8 +252,8 @@ foreach case [lsort [glob -directory [file join $root tests cases decisions] -ty
         cd $work
         catch {exec ngspice -b waves.sp >& waves.log}
         cd $root
-    } elseif {[file exists [file join $case stress.raw]]} {
-        file copy [file join $case stress.raw] [file join $work stress.raw]
+    } elseif {[file exists [file join $case raw.txt]]} {
+        file copy [file join $case raw.txt] [file join $work stress.raw]
     }
 
     if {[lindex $expect 0 0] ne "prefix"} {
