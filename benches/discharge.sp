@@ -1,4 +1,4 @@
-alcove-lift discharge: disable from regulated levels at 8.1 V, 10 pF and 2 nA load
+alcove-lift discharge: disable from regulated levels at 8.1 V, then a 1.5 us disable and warm re-enable
 
 .include spice/wires.spice
 .option method=gear
@@ -8,27 +8,29 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 
 * CLOCK AND ENABLE
-* clk is held low, so the phases keep their initial state and the run can take long steps once
-* the nodes have emptied. A running clk made the run eight times slower for the same figures,
-* and the regulation bench already disables with clk running.
-vclk clk_src 0 0
+* The discharge run drops en at 0.2 us and holds clk low, so the run can take long steps once the
+* nodes have emptied. A running clk made that run eight times slower for the same figures. The
+* re-enable run drops en at 0.2 us as well, raises it again at 1.7 us with the bench clock running
+* from 0.5 us, and follows the first pump edges of the warm restart.
+.param reenable=0
+vclk clk_src 0 pulse(0 {vccd*reenable} 0.5u 5n 5n 245n 500n)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 {vccd} 0.2u {vccd} 0.205u 0)
+ven en_src 0 pwl(0 {vccd} 0.2u {vccd} 0.205u 0 1.7u 0 1.705u {vccd*reenable})
 ren en_src en 1k
 
 * CLOCK GENERATOR
-* pump_on is tied to vdd, so only en holds the phases. The toggle starts cleared, which puts
-* phi1 low and phi2 high, as the initial state below assumes.
-.ic v(xclockgen.phase)=0
-xclockgen clk en vdd strobe phi1 phi2 vdd 0 clockgen
-xwires_clockgen clk en vdd strobe phi1 phi2 vdd 0 wires_clockgen
+* The toggle starts cleared, which puts phi1 low and phi2 high while en is high, as the initial
+* state below assumes.
+.ic v(xclockgen.phase)=0 v(xcomparator.q)={vdd} v(xcomparator.qb)=0
+xclockgen clk en pump_on strobe phi1 phi2 vdd 0 clockgen
+xwires_clockgen clk en pump_on strobe phi1 phi2 vdd 0 wires_clockgen
 
 * PUMP, DIVIDER, COMPARATOR AND DISCHARGE
 xpump phi1 phi2 vout v1 v2 v3 v4 v5 vdd 0 pump
 xdivider vout tap 0 divider
 xwires_divider vout tap 0 wires_divider
-xcomparator strobe en tap vref pump_request trip vdd vccd 0 comparator
-xwires_comparator strobe en tap vref pump_request trip vdd vccd 0 wires_comparator
+xcomparator strobe en tap vref pump_on trip vdd vccd 0 comparator
+xwires_comparator strobe en tap vref pump_on trip vdd vccd 0 wires_comparator
 xdischarge en vout v1 v2 v3 v4 v5 vdd 0 discharge
 xwires_discharge en vout v1 v2 v3 v4 v5 vdd 0 wires_discharge
 vref vref_src 0 1.2
@@ -61,9 +63,12 @@ iout vout 0 2n
 
 .control
 set num_threads=1
+
+* DISCHARGE RUN
 save v(vout) v(v1) v(v2) v(v3) v(v4) v(v5)
 tran 50n 20.3u
 
+* DISCHARGE FIGURES
 * Times run from the midpoint of the en source edge, as in the regulation bench. A failed
 * measure keeps the value it had, so each one starts from a value that it cannot return.
 let t_low = -1
@@ -92,5 +97,15 @@ if unread = 0
 else
   echo "residual not measured, a pump node was not read"
 end
+
+* RE-ENABLE RUN
+* Every node is kept for the ratings, junction and decision checks. The 1 ns steps resolve the
+* clock generator's timers and every strobe, as in the pump and crossing benches.
+alterparam reenable=1
+reset
+delete all
+save all
+tran 1n 6u
+write stress.raw
 .endc
 .end

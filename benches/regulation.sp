@@ -1,4 +1,4 @@
-alcove-lift regulation: enable, start-up, regulation, disable
+alcove-lift regulation: cold start, first trip and disable, then regulation from the settled state
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
@@ -18,15 +18,15 @@ catest atest 0 30p
 ratest atest 0 100k
 
 * INPUTS
-* en rises at 1 us and falls at 55 us. A quick re-enable is left to the restart run.
-* The clock runs on for 5 us of the disable, long enough to show that the gate holds both phases,
-* and then stops, because its edges would set the step for the rest of the run. The second source
-* is the clock inverted from 60.2 us on, so the two cancel edge for edge.
-.param test_on=0
+* The cold run raises en at 1 us and drops it at 50 us. The clock runs on for 5 us of the
+* disable, long enough to show that the gate holds both phases, and then stops, because its edges
+* would set the step for the rest of the run. The second clock source is the clock inverted from
+* 55.2 us on, so the two cancel edge for edge. The settled run holds en high throughout.
+.param settled=0 test_on=0
 vclk clk_src clk_stop pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
-vclk_stop clk_stop 0 pulse(0 {-vccd} 60.2u 5n 5n 245n 500n)
+vclk_stop clk_stop 0 pulse(0 {-vccd} 55.2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 55u {vccd} 55.005u 0)
+ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd} 50u {vccd} 50.005u {vccd*settled})
 ren en_src en 1k
 vtest test_src 0 {vccd*test_on}
 rtest test_src test 1k
@@ -37,129 +37,201 @@ rref vref_src vref 10k
 * The trip latch starts set, as after an earlier run, and must be cleared while en is low.
 .ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0 v(xdut.xclockgen.phase)=0
 
+* SETTLED STATE
+* The settled run starts with the stages sharing the lift evenly, vout just under the trip point
+* and each high flying node one step above the low one. The series midpoints have no DC path and
+* need a value in any case. The cold run starts every pump node at zero, as the discharge block
+* leaves it.
+.param regulated=7.45
+.param step={(regulated - vdd)/6}
+.param n1={vdd + step} n2={vdd + 2*step} n3={vdd + 3*step} n4={vdd + 4*step} n5={vdd + 5*step}
+.param top1={max(n1, vdd + 1.1)} top2={max(n2, n1 + 1.1)} top3={max(n3, n2 + 1.1)}
+.param top4={max(n4, n3 + 1.1)} top5={max(n5, n4 + 1.1)} top6={max(regulated, n5 + 1.1)}
+.ic v(vout)={settled*regulated} v(xdut.v1)={settled*n1} v(xdut.v2)={settled*n2} v(xdut.v3)={settled*n3}
+.ic v(xdut.v4)={settled*n4} v(xdut.v5)={settled*n5}
+.ic v(xdut.xpump.fly1a)={settled*vdd} v(xdut.xpump.fly1b)={settled*top1} v(xdut.xpump.well1)={settled*top1}
+.ic v(xdut.xpump.fly2a)={settled*top2} v(xdut.xpump.fly2b)={settled*n1} v(xdut.xpump.well2)={settled*top2}
+.ic v(xdut.xpump.fly3a)={settled*n2} v(xdut.xpump.fly3b)={settled*top3} v(xdut.xpump.well3)={settled*top3}
+.ic v(xdut.xpump.fly4a)={settled*top4} v(xdut.xpump.fly4b)={settled*n3} v(xdut.xpump.well4)={settled*top4}
+.ic v(xdut.xpump.fly5a)={settled*n4} v(xdut.xpump.fly5b)={settled*top5} v(xdut.xpump.well5)={settled*top5}
+.ic v(xdut.xpump.fly6a)={settled*top6} v(xdut.xpump.fly6b)={settled*n5} v(xdut.xpump.well6)={settled*top6}
+.ic v(xdut.xpump.well_mid1)={settled*top1/2} v(xdut.xpump.well_mid2)={settled*top2/2}
+.ic v(xdut.xpump.well_mid3)={settled*top3/2} v(xdut.xpump.well_mid4)={settled*top4/2}
+.ic v(xdut.xpump.well_mid5)={settled*top5/2} v(xdut.xpump.well_mid6)={settled*top6/2}
+.ic v(xdut.xpump.mid3a)={settled*n2/2} v(xdut.xpump.mid3b)={settled*(vdd + top3)/2}
+.ic v(xdut.xpump.mid4a)={settled*(vdd + top4)/2} v(xdut.xpump.mid4b)={settled*n3/2}
+.ic v(xdut.xpump.mid5a)={settled*n4/2} v(xdut.xpump.mid5b)={settled*(vdd + top5)/2}
+.ic v(xdut.xpump.mid6a)={settled*(vdd + top6)/2} v(xdut.xpump.mid6b)={settled*n5/2}
+
 .control
 set num_threads=1
 
-* FALSE DIVIDER STATE
-* The kit's res_xhigh_po body turns negative beyond a few hundred volts, and a Newton step on a
-* fast phase edge can throw a unit there, where it stays and drives its neighbours (interior
-* nodes near -5 MV). A run stops as soon as any unit's interior leaves -5 to 20 V and starts
-* again with another step, so that every figure comes from a run whose divider stayed physical.
-let finished = 0
-foreach step 20n 13n 9n 17n 11n 7n
-  foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
+foreach settled 0 1
+  if $settled = 1
+    alterparam settled=1
+    reset
   end
-  foreach node xdut.xdivider.xrt2.x0.t1 xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt7.x0.t1 xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt12.x0.t1 xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach node xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1
-    stop when v($node) > 20
-    stop when v($node) < -5
-  end
-  foreach mark 5u 10u 15u 20u 25u 30u 35u 40u 45u 50u 55u 60u 65u 70u
-    stop when time = $mark
-  end
-  tran $step 75.5u
-  let reached = time[length(time) - 1]
-  let next = 5u
-  while abs(reached - next) < 1n
-    echo "progress: $&reached s"
-    resume
+
+  * FALSE DIVIDER STATE
+  * The kit's res_xhigh_po body turns negative beyond a few hundred volts, and a Newton step on a
+  * fast phase edge can throw a unit there, where it stays and drives its neighbours (interior
+  * nodes near -5 MV). A run stops as soon as any unit's interior leaves -5 to 20 V and starts
+  * again with another step, so that every figure comes from a run whose divider stayed physical.
+  let finished = 0
+  foreach step 20n 13n 9n 17n 11n 7n
+    foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
+      stop when v($node) > 20
+      stop when v($node) < -5
+    end
+    foreach node xdut.xdivider.xrt2.x0.t1 xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1
+      stop when v($node) > 20
+      stop when v($node) < -5
+    end
+    foreach node xdut.xdivider.xrt7.x0.t1 xdut.xdivider.xrt8.x0.t1 xdut.xdivider.xrt9.x0.t1 xdut.xdivider.xrt10.x0.t1 xdut.xdivider.xrt11.x0.t1
+      stop when v($node) > 20
+      stop when v($node) < -5
+    end
+    foreach node xdut.xdivider.xrt12.x0.t1 xdut.xdivider.xrt13.x0.t1 xdut.xdivider.xrt14.x0.t1 xdut.xdivider.xrt15.x0.t1 xdut.xdivider.xrt16.x0.t1
+      stop when v($node) > 20
+      stop when v($node) < -5
+    end
+    foreach node xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.t1 xdut.xdivider.xrt20.x0.t1 xdut.xdivider.xrt21.x0.t1
+      stop when v($node) > 20
+      stop when v($node) < -5
+    end
+    foreach mark 5u 10u 15u 20u 25u 30u 35u 40u 45u 50u 55u 60u 65u
+      stop when time = $mark
+    end
+    if $settled = 0
+      set span = 70.5u
+      tran $step 70.5u
+    else
+      set span = 22u
+      tran $step 22u
+    end
     let reached = time[length(time) - 1]
-    let next = next + 5u
+    let next = 5u
+    while abs(reached - next) < 1n
+      echo "progress: $&reached s"
+      resume
+      let reached = time[length(time) - 1]
+      let next = next + 5u
+    end
+    let reached = time[length(time) - 1]
+    if reached > $span - 0.5u
+      let finished = 1
+      break
+    end
+    echo "divider left its range at $&reached s with a $step step, run again"
+    delete all
+    reset
   end
-  let last = length(time) - 1
-  let reached = time[last]
-  if reached > 75u
-    let finished = 1
-    break
+  if finished = 0
+    echo "no run kept the divider in range"
+    quit 1
   end
-  echo "divider left its range at $&reached s with a $step step, run again"
   delete all
-  reset
-end
-if finished = 0
-  echo "no run kept the divider in range"
-  quit 1
-end
-write stress.raw
 
-let half = v(vccd)[0]/2
-meas tran t_seven when v(vout)=7.0 rise=1
-let startup_us = (t_seven - 1.0025e-6)*1e6
-meas tran t_first_trip when v(trip)=$&half rise=1
-meas tran vmax max v(vout) from=$&t_first_trip to=55u
-meas tran vmin min v(vout) from=$&t_first_trip to=55u
-meas tran vavg avg v(vout) from=$&t_first_trip to=55u
-meas tran isupply avg i(vdd) from=$&t_first_trip to=55u
-meas tran iccd avg i(vccd) from=$&t_first_trip to=55u
-meas tran t_low when v(vout)=0.5 fall=1 td=55u
-let discharge_us = (t_low - 55.0025e-6)*1e6
-let idd_ua = -(isupply + iccd)*1e6
+  if $settled = 0
+    write stress.raw
 
-* RESIDUAL CHARGE
-let residual_v = 0
-foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
-  meas tran level find v($node) at=75u
-  if level > residual_v
-    let residual_v = level
+    * COLD RUN
+    let half = v(vccd)[0]/2
+    meas tran t_seven when v(vout)=7.0 rise=1
+    let startup_us = (t_seven - 1.0025e-6)*1e6
+    meas tran t_first_trip when v(trip)=$&half rise=1
+    meas tran cold_max max v(vout) from=$&t_first_trip to=50u
+    meas tran cold_min min v(vout) from=$&t_first_trip to=50u
+    meas tran t_low when v(vout)=0.5 fall=1 td=50u
+    let discharge_us = (t_low - 50.0025e-6)*1e6
+
+    * RESIDUAL CHARGE
+    let residual_v = 0
+    foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
+      meas tran level find v($node) at=70u
+      if level > residual_v
+        let residual_v = level
+      end
+    end
+
+    set startup_us = "$&startup_us"
+    set discharge_us = "$&discharge_us"
+    set residual_v = "$&residual_v"
+    set cold_max = "$&cold_max"
+    set cold_min = "$&cold_min"
+  else
+    write settled.raw
+
+    * SETTLED RIPPLE
+    * Each pump edge is a change of phase. The step of vout across an edge runs from 5 ns before
+    * it to 150 ns after, when the packet has arrived. The run has settled when the mean step of
+    * the later half of the edges is within 5% of the earlier half. Averages run over whole
+    * cycles, from the first edge after 1 us to the last.
+    let half = v(vdd)[0]/2
+    let edges = 0
+    let steps = vector(40)*0
+    while edges < 40
+      let crossing = edges + 1
+      let t_edge = -1
+      meas tran t_edge when v(xdut.xclockgen.phase)=$&half cross=$&crossing from=1u > /dev/null
+      if t_edge < 0
+        break
+      end
+      if edges = 0
+        let t_start = t_edge
+      end
+      let t_end = t_edge
+      let t_before = t_edge - 5n
+      let t_after = t_edge + 150n
+      meas tran before find v(vout) at=$&t_before > /dev/null
+      meas tran after find v(vout) at=$&t_after > /dev/null
+      let steps[edges] = after - before
+      let edges = edges + 1
+    end
+    if edges < 4
+      echo "Error: $&edges pump edges in the settled run, too few to show settling"
+      quit 1
+    end
+    let count = floor(edges/2)
+    let early = 0
+    let late = 0
+    let index = 0
+    while index < count
+      let early = early + steps[index]
+      let late = late + steps[edges - count + index]
+      let index = index + 1
+    end
+    let settle_change_pct = 200*abs(late - early)/(late + early)
+    meas tran settled_max max v(vout) from=$&t_start
+    meas tran settled_min min v(vout) from=$&t_start
+    meas tran vout_avg_v avg v(vout) from=$&t_start to=$&t_end
+    meas tran isupply avg i(vdd) from=$&t_start to=$&t_end
+    meas tran iccd avg i(vccd) from=$&t_start to=$&t_end
+    let idd_ua = -(isupply + iccd)*1e6
+    let step_v = (early + late)/(2*count)
+
+    * REGULATED RANGE
+    * The highest and lowest output take in the cold run from its first trip to the disable, which
+    * holds the overshoot of the first trip, as well as the settled run.
+    let vout_max_v = settled_max
+    if $cold_max > vout_max_v
+      let vout_max_v = $cold_max
+    end
+    let vout_min_v = settled_min
+    if $cold_min < vout_min_v
+      let vout_min_v = $cold_min
+    end
   end
 end
 
-* WELL FORWARD BIAS
-* Each stage's p-well sits on the stage input and its deep n-well on wellk. The schematic has no
-* junction between them, so the largest p-well to deep n-well voltage of the whole run is reported,
-* or zero where no stage ever forward biases.
-let well_forward_v = 0
-let forward = vecmax(v(vdd) - v(xdut.xpump.well1))
-echo "well_forward_stage1_v = $&forward"
-if forward > well_forward_v
-  let well_forward_v = forward
-end
-let forward = vecmax(v(xdut.v1) - v(xdut.xpump.well2))
-echo "well_forward_stage2_v = $&forward"
-if forward > well_forward_v
-  let well_forward_v = forward
-end
-let forward = vecmax(v(xdut.v2) - v(xdut.xpump.well3))
-echo "well_forward_stage3_v = $&forward"
-if forward > well_forward_v
-  let well_forward_v = forward
-end
-let forward = vecmax(v(xdut.v3) - v(xdut.xpump.well4))
-echo "well_forward_stage4_v = $&forward"
-if forward > well_forward_v
-  let well_forward_v = forward
-end
-let forward = vecmax(v(xdut.v4) - v(xdut.xpump.well5))
-echo "well_forward_stage5_v = $&forward"
-if forward > well_forward_v
-  let well_forward_v = forward
-end
-let forward = vecmax(v(xdut.v5) - v(xdut.xpump.well6))
-echo "well_forward_stage6_v = $&forward"
-if forward > well_forward_v
-  let well_forward_v = forward
-end
-
-echo "startup_us = $&startup_us"
-echo "vout_min_v = $&vmin"
-echo "vout_max_v = $&vmax"
-echo "vout_avg_v = $&vavg"
+echo "startup_us = $startup_us"
+echo "vout_min_v = $&vout_min_v"
+echo "vout_max_v = $&vout_max_v"
+echo "vout_avg_v = $&vout_avg_v"
 echo "idd_ua = $&idd_ua"
-echo "discharge_us = $&discharge_us"
-echo "residual_v = $&residual_v"
-echo "well_forward_v = $&well_forward_v"
+echo "discharge_us = $discharge_us"
+echo "residual_v = $residual_v"
+echo "settled_step_v = $&step_v"
+echo "settle_change_pct = $&settle_change_pct"
 .endc
 .end

@@ -55,13 +55,15 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
 }
 
 # DISCHARGE MEASUREMENT
-# The control section of the discharge bench runs on node waveforms given as sources. Each case
-# expects discharge_us and residual_v within 0.5%, or "none" where the figure must not be printed.
+# The discharge bench's own figures, run on node waveforms given as sources. Each case expects
+# discharge_us and residual_v within 0.5%, or "none" where the figure must not be printed.
 set handle [open [file join $root benches discharge.sp]]
 set bench [read $handle]
 close $handle
-if {![regexp {\n(\.control\n.*?\n\.endc)\n} $bench -> measurement]} {
-    check discharge/control_section 0 "no control section in benches/discharge.sp"
+if {[regexp {\n(\* DISCHARGE FIGURES\n.*?\n)\* RE-ENABLE RUN\n} $bench -> figures]} {
+    set measurement ".control\nset num_threads=1\ntran 50n 20.3u\n$figures.endc"
+} else {
+    check discharge/figures 0 "no discharge figures in benches/discharge.sp"
     set measurement ""
 }
 foreach case [lsort [glob -directory [file join $root tests cases discharge] -type d *]] {
@@ -242,27 +244,33 @@ foreach case [lsort [glob -directory [file join $root tests cases decisions] -ty
     set expect [split [string trim [read [set handle [open [file join $case expect]]]]] \n]
     close $handle
 
-    if {[file exists [file join $case waves.sp]]} {
-        set handle [open [file join $case waves.sp]]
+    # waves.sp becomes stress.raw and waves_NAME.sp becomes NAME.raw.
+    foreach source [glob -nocomplain -directory $case waves*.sp] {
+        set raw_name stress.raw
+        regexp {^waves_(\w+)\.sp$} [file tail $source] -> raw_stem
+        if {[file tail $source] ne "waves.sp"} { set raw_name $raw_stem.raw }
+        set handle [open $source]
         set deck [read $handle]
         close $handle
-        set handle [open [file join $work waves.sp] w]
-        puts $handle "$deck\n.control\nset num_threads=1\nrun\nwrite stress.raw\n.endc\n.end"
+        set handle [open [file join $work [file tail $source]] w]
+        puts $handle "$deck\n.control\nset num_threads=1\nrun\nwrite $raw_name\n.endc\n.end"
         close $handle
         cd $work
-        catch {exec ngspice -b waves.sp >& waves.log}
+        catch {exec ngspice -b [file tail $source] >& [file rootname [file tail $source]].log}
         cd $root
-    } elseif {[file exists [file join $case raw.txt]]} {
+    }
+    if {[file exists [file join $case raw.txt]]} {
         file copy [file join $case raw.txt] [file join $work stress.raw]
     }
 
+    # The prefix line may name the raw files to read after the prefix.
     if {[lindex $expect 0 0] ne "prefix"} {
         check $name 0 "the expect file does not begin with the prefix"
         continue
     }
     set prefix [lindex $expect 0 1]
     set ::env(SIGNOFF_DIR) $work
-    set status [catch {exec tclsh [file join $root tools decisions.tcl] report $prefix 2>@1} output]
+    set status [catch {exec tclsh [file join $root tools decisions.tcl] report $prefix {*}[lrange [lindex $expect 0] 2 end] 2>@1} output]
     set got_events [regexp -all -inline -line {^decisions: (\w+) at (\S+) us:} $output]
     set ok 0
     set want_events {}

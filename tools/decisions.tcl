@@ -188,8 +188,8 @@ proc check {rows spans} {
 }
 
 # MAIN
-if {[lindex $argv 0] ne "report" || [llength $argv] != 2} {
-    puts stderr "usage: decisions.tcl report PREFIX (reads stress.raw in \$SIGNOFF_DIR; PREFIX is xdut. or \"\")"
+if {[lindex $argv 0] ne "report" || [llength $argv] < 2} {
+    puts stderr "usage: decisions.tcl report PREFIX ?RAW ...? (reads stress.raw or the named raw files in \$SIGNOFF_DIR; PREFIX is xdut. or \"\")"
     exit 2
 }
 set prefix [lindex $argv 1]
@@ -197,34 +197,47 @@ if {$prefix ne "" && ![regexp {^[a-z0-9_.]*\.$} $prefix]} {
     puts stderr "decisions: the prefix must be empty or end with a dot, not '$prefix'"
     exit 2
 }
+set raw_names [lrange $argv 2 end]
+if {[llength $raw_names] == 0} { set raw_names stress.raw }
 if {![info exists env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
 set dir $env(SIGNOFF_DIR)
-set raw [file join $dir stress.raw]
-if {![file readable $raw]} { fail "no waveforms at $raw" }
 
 set vectors [list v(vdd)]
 foreach net {strobe xcomparator.xtap xcomparator.xref xcomparator.q xclockgen.phase xclockgen.toggle xclockgen.en_buf} {
     lappend vectors v($prefix$net)
 }
-set script [file join $dir decisions.cir]
-set data [file join $dir decisions.txt]
-file delete $data
-write_script $script $raw $data $vectors
-if {[catch {exec ngspice -b $script 2>@1} output]} { fail "ngspice failed on the waveforms: [string range $output end-400 end]" }
-foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*error} $line]} { fail "ngspice: [string trim $line]" }
-}
-if {![regexp -line {^decisions done$} $output]} { fail "ngspice stopped before writing the waveforms" }
 
-set rows [read_samples $data $vectors]
-lassign [check $rows [clear_spans $rows]] pulses windows events
-if {$pulses == 0} { fail "no strobe pulse in the run, so no decision was checked" }
-if {$windows == 0} { fail "no window in the run, so no pump edge was checked" }
+# Each raw file is a run of its own and must hold strobe pulses and windows of its own.
+set pulses 0
+set windows 0
+set events {}
+foreach raw_name $raw_names {
+    set raw [file join $dir $raw_name]
+    if {![file readable $raw]} { fail "no waveforms at $raw" }
+    set stem [file rootname $raw_name]
+    set script [file join $dir decisions_$stem.cir]
+    set data [file join $dir decisions_$stem.txt]
+    file delete $data
+    write_script $script $raw $data $vectors
+    if {[catch {exec ngspice -b $script 2>@1} output]} { fail "ngspice failed on $raw_name: [string range $output end-400 end]" }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error} $line]} { fail "ngspice on $raw_name: [string trim $line]" }
+    }
+    if {![regexp -line {^decisions done$} $output]} { fail "ngspice stopped before writing the waveforms of $raw_name" }
+
+    set rows [read_samples $data $vectors]
+    lassign [check $rows [clear_spans $rows]] run_pulses run_windows run_events
+    if {$run_pulses == 0} { fail "no strobe pulse in $raw_name, so no decision was checked" }
+    if {$run_windows == 0} { fail "no window in $raw_name, so no pump edge was checked" }
+    incr pulses $run_pulses
+    incr windows $run_windows
+    foreach event $run_events { lappend events [list $raw_name {*}$event] }
+}
 
 if {[llength $events] > 0} {
     foreach event $events {
-        lassign $event kind time detail
-        puts stderr "decisions: $kind at [microseconds $time] us: [dict get $kinds $kind] ($detail)"
+        lassign $event raw_name kind time detail
+        puts stderr "decisions: $kind at [microseconds $time] us: [dict get $kinds $kind] ($detail, $raw_name)"
     }
     set count [llength $events]
     fail "run void, $count non-physical [expr {$count == 1 ? "event" : "events"}] in $pulses strobe pulses and $windows windows"
