@@ -16,15 +16,18 @@ proc check {name ok detail} {
 }
 
 # STRESS MEASUREMENT
-# Each case holds a netlist, the waveforms of its nodes as sources, and the expected figure and
-# device, or "fail" where the measurement must refuse its input.
+# Each case holds a netlist, the waveforms of its nodes as sources (or a raw file, rawfile, taken
+# as is), and the expected figure and device, or "fail" and an optional part of the message where
+# the measurement must refuse its input. Further lines expect the largest forward bias and its
+# junction ("forward 0.300 xsw") and well_forward_v ("well 0.300", or "well none" where it must
+# not be printed).
 foreach case [lsort [glob -directory [file join $root tests cases stress] -type d *]] {
     set name stress/[file tail $case]
     set work [file join [pwd] build tests $name]
     file delete -force $work
     file mkdir $work
     file copy [file join $case netlist.sp] [file join $work run.sp]
-    set expect [string trim [read [set handle [open [file join $case expect]]]]]
+    set expect [split [string trim [read [set handle [open [file join $case expect]]]]] \n]
     close $handle
 
     if {[file exists [file join $case waves.sp]]} {
@@ -37,21 +40,52 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
         cd $work
         catch {exec ngspice -b waves.sp >& waves.log}
         cd $root
+    } elseif {[file exists [file join $case rawfile]]} {
+        file copy [file join $case rawfile] [file join $work stress.raw]
     }
 
     set ::env(SIGNOFF_DIR) $work
     set status [catch {exec tclsh [file join $root tools stress.tcl] report 2>@1} output]
-    if {$expect eq "fail"} {
-        check $name [expr {$status != 0}] "accepted a bad input: $output"
+    set first [lindex $expect 0]
+    if {[lindex $first 0] eq "fail"} {
+        set reason [lrange $first 1 end]
+        check $name [expr {$status != 0 && ($reason eq "" || [string first $reason $output] >= 0)}] \
+            "accepted a bad input or refused it for another reason than '$reason': $output"
         continue
     }
-    lassign $expect want_pct want_device
+
+    lassign $first want_pct want_device
     set got_pct ""
     set got_device ""
     regexp {stress_pct = (\S+)} $output -> got_pct
     regexp {highest is (\S+)} $output -> got_device
-    check $name [expr {$status == 0 && $got_pct eq $want_pct && $got_device eq $want_device}] \
-        "expected $want_pct% at $want_device, got '$got_pct' at '$got_device' ($output)"
+    set ok [expr {$status == 0 && $got_pct eq $want_pct && $got_device eq $want_device}]
+    set detail "expected $want_pct% at $want_device, got '$got_pct' at '$got_device'"
+    foreach line [lrange $expect 1 end] {
+        switch -- [lindex $line 0] {
+            forward {
+                lassign $line - want_volts want_junction
+                set got_volts ""
+                set got_junction ""
+                regexp {junction_forward_v = (\S+)} $output -> got_volts
+                regexp {largest forward bias is (\S+)} $output -> got_junction
+                set ok [expr {$ok && $got_volts eq $want_volts && $got_junction eq $want_junction}]
+                append detail ", forward $want_volts V at $want_junction, got '$got_volts' at '$got_junction'"
+            }
+            well {
+                set want_volts [lindex $line 1]
+                set got_volts none
+                regexp {well_forward_v = (\S+)} $output -> got_volts
+                set ok [expr {$ok && $got_volts eq $want_volts}]
+                append detail ", well_forward_v $want_volts, got $got_volts"
+            }
+            default {
+                set ok 0
+                append detail ", unreadable expectation '$line'"
+            }
+        }
+    }
+    check $name $ok "$detail ($output)"
 }
 
 # DISCHARGE MEASUREMENT

@@ -17,10 +17,23 @@ set ratings {
 }
 set junction_rating 10.5
 
+# ISOLATED WELLS
+# Which p-well sits in which deep n-well can't be read from device terminals, so every subcircuit
+# that holds isolated p-wells lists them here by local net name, each p-well before its deep
+# n-well. The pMOS n-well and the deep n-well of a pump stage are one node.
+set isolated_wells {
+    pump {vdd well1 v1 well2 v2 well3 v3 well4 v4 well5 v5 well6}
+}
+
 set term_names {
     ds {drain to source} gs {gate to source} bs {bulk to source} junction {junction reverse}
     pair {terminal pair} plates {across the plates} reverse {reverse}
+    drain_forward {drain junction forward} source_forward {source junction forward}
+    dnwell {deep n-well to substrate reverse} dnwell_forward {substrate over deep n-well}
+    nwell {n-well to substrate reverse} nwell_forward {substrate over n-well}
+    pwell {p-well <pwell> to deep n-well reverse} pwell_forward {p-well <pwell> over deep n-well}
 }
+set forward_terms {drain_forward source_forward dnwell_forward nwell_forward pwell_forward}
 
 proc fail {message} {
     puts stderr "stress: $message"
@@ -111,19 +124,33 @@ proc instance_parts {words} {
     return [list [lindex $plain end] [lrange $plain 0 end-1]]
 }
 
+proc map_node {node prefix node_map} {
+    if {[dict exists $node_map $node]} { return [dict get $node_map $node] }
+    if {$node in {0 gnd}} { return 0 }
+    return $prefix$node
+}
+
+proc list_wells {model prefix inner} {
+    global subckts isolated_wells wells
+    set nets [dict get $subckts $model ports]
+    foreach line [dict get $subckts $model lines] {
+        lappend nets {*}[lindex [instance_parts $line] 1]
+    }
+    foreach {pwell dnwell} [dict get $isolated_wells $model] {
+        foreach net [list $pwell $dnwell] {
+            if {$net ni $nets} { fail "the isolated well table names $net, which $model does not contain" }
+        }
+        lappend wells [list [map_node $pwell $prefix $inner] [map_node $dnwell $prefix $inner]]
+    }
+}
+
 proc expand {words prefix node_map} {
-    global subckts devices ratings unrated
+    global subckts devices ratings unrated isolated_wells
     lassign [instance_parts $words] model nodes
     set name $prefix[lindex $words 0]
     set mapped {}
     foreach node $nodes {
-        if {[dict exists $node_map $node]} {
-            lappend mapped [dict get $node_map $node]
-        } elseif {$node in {0 gnd}} {
-            lappend mapped 0
-        } else {
-            lappend mapped $prefix$node
-        }
+        lappend mapped [map_node $node $prefix $node_map]
     }
     if {[dict exists $subckts $model]} {
         set ports [dict get $subckts $model ports]
@@ -132,6 +159,7 @@ proc expand {words prefix node_map} {
         }
         set inner {}
         foreach port $ports node $mapped { dict set inner $port $node }
+        if {[dict exists $isolated_wells $model]} { list_wells $model $name. $inner }
         foreach line [dict get $subckts $model lines] {
             expand $line $name. $inner
         }
@@ -148,10 +176,49 @@ proc expand {words prefix node_map} {
     lappend devices [list $name $base $mapped]
 }
 
+# WELLS
+# Every nMOS must sit in the substrate or in a listed p-well, so that a new isolated well can't go
+# unjudged. A pMOS bulk that is a listed deep n-well is judged with it, any other is an n-well.
+proc add_wells {} {
+    global devices wells
+    set pwells {}
+    set dnwells {}
+    foreach pair $wells {
+        lassign $pair pwell dnwell
+        dict set pwells $pwell 1
+        if {$dnwell ni $dnwells} { lappend dnwells $dnwell }
+    }
+    set nwells {}
+    foreach device $devices {
+        lassign $device name base nodes
+        if {![string match ?fet_* $base]} { continue }
+        set bulk [lindex $nodes 3]
+        if {[string index $base 0] eq "n"} {
+            if {$bulk ne "0" && ![dict exists $pwells $bulk]} {
+                fail "$name is an nMOS with its bulk on $bulk, which is neither the substrate nor an isolated p-well in the table"
+            }
+        } elseif {$bulk ne "0" && $bulk ni $dnwells && $bulk ni $nwells} {
+            lappend nwells $bulk
+        }
+    }
+    foreach dnwell $dnwells { lappend devices [list $dnwell dnwell [list $dnwell]] }
+    foreach nwell $nwells { lappend devices [list $nwell nwell [list $nwell]] }
+    foreach pair $wells { lappend devices [list [lindex $pair 1] pwell $pair] }
+}
+
 # WAVEFORM SCRIPT
 proc probe {node} {
     if {$node eq "0"} { return "0*time" }
     return "v($node)"
+}
+
+# An n+ diffusion forward-biases when its bulk is above it, a p+ one when it is above its bulk.
+proc forward_lines {out base} {
+    if {[string index $base 0] eq "n"} {
+        puts $out "let fd = vecmax(vb - vd)\nlet fs = vecmax(vb - vs)"
+    } else {
+        puts $out "let fd = vecmax(vd - vb)\nlet fs = vecmax(vs - vb)"
+    }
 }
 
 proc write_script {path raw} {
@@ -163,7 +230,7 @@ proc write_script {path raw} {
     set index 0
     foreach device $devices {
         lassign $device name base nodes
-        set kind [expr {$base eq "diode" ? "diode" : [dict get $ratings $base kind]}]
+        set kind [expr {[dict exists $ratings $base] ? [dict get $ratings $base kind] : $base}]
         switch -- $kind {
             nmos - pmos {
                 lassign $nodes d g s b
@@ -175,15 +242,20 @@ proc write_script {path raw} {
                     puts $out "let ref = hi\nlet j1 = vecmax(vb - vd)\nlet j2 = vecmax(vb - vs)"
                 }
                 puts $out "let ds = vecmax(abs(vd - vs))\nlet gs = vecmax(abs(vg - ref))\nlet bs = vecmax(abs(vb - ref))"
-                puts $out "echo \"device $index ds \$&ds gs \$&gs bs \$&bs junction \$&j1 junction \$&j2\""
+                forward_lines $out $base
+                puts $out "echo \"device $index ds \$&ds gs \$&gs bs \$&bs junction \$&j1 junction \$&j2\
+                    drain_forward \$&fd source_forward \$&fs\""
             }
             native {
+                set names {vd vg vs vb}
+                foreach node $nodes vector $names { puts $out "let $vector = [probe $node]" }
                 set pairs {}
                 foreach {a b} {0 1 0 2 0 3 1 2 1 3 2 3} {
-                    puts $out "let p$a$b = vecmax(abs([probe [lindex $nodes $a]] - [probe [lindex $nodes $b]]))"
+                    puts $out "let p$a$b = vecmax(abs([lindex $names $a] - [lindex $names $b]))"
                     lappend pairs "pair \$&p$a$b"
                 }
-                puts $out "echo \"device $index [join $pairs]\""
+                forward_lines $out $base
+                puts $out "echo \"device $index [join $pairs] drain_forward \$&fd source_forward \$&fs\""
             }
             capacitor {
                 lassign $nodes top bottom
@@ -195,6 +267,17 @@ proc write_script {path raw} {
                 puts $out "let reverse = vecmax([probe $cathode] - [probe $anode])"
                 puts $out "echo \"device $index reverse \$&reverse\""
             }
+            dnwell - nwell {
+                set well [probe [lindex $nodes 0]]
+                puts $out "let up = vecmax($well)\nlet down = vecmax(0 - $well)"
+                puts $out "echo \"device $index $kind \$&up ${kind}_forward \$&down\""
+            }
+            pwell {
+                lassign $nodes pwell dnwell
+                puts $out "let under = vecmax([probe $dnwell] - [probe $pwell])"
+                puts $out "let over = vecmax([probe $pwell] - [probe $dnwell])"
+                puts $out "echo \"device $index pwell \$&under pwell_forward \$&over\""
+            }
         }
         incr index
     }
@@ -205,13 +288,21 @@ proc write_script {path raw} {
 # JUDGING
 proc limit_of {base term} {
     global ratings junction_rating
-    if {$term in {junction reverse}} { return $junction_rating }
+    if {$term in {junction reverse dnwell nwell pwell}} { return $junction_rating }
     return [dict get $ratings $base $term]
 }
 
+proc describe {device term} {
+    global term_names
+    lassign $device name base nodes
+    return [string map [list <pwell> [lindex $nodes 0]] [dict get $term_names $term]]
+}
+
 proc judge {lines} {
-    global devices term_names
+    global devices forward_terms
     set worst -1.0
+    set forward ""
+    set well_forward ""
     set seen 0
     set done 0
     foreach line $lines {
@@ -222,21 +313,33 @@ proc judge {lines} {
         if {![string is integer -strict $index] || $index < 0 || $index >= [llength $devices]} {
             fail "unreadable line from ngspice: $line"
         }
-        lassign [lindex $devices $index] name base
+        set device [lindex $devices $index]
+        lassign $device name base
         foreach {term value} [lrange $words 2 end] {
             if {![string is double -strict $value]} { fail "no value for $name $term: $line" }
+            if {$term in $forward_terms} {
+                if {$forward eq "" || $value > $forward} {
+                    set forward $value
+                    set forward_text "$name ([describe $device $term], [format %.3f $value] V)"
+                }
+                if {$term eq "pwell_forward" && ($well_forward eq "" || $value > $well_forward)} {
+                    set well_forward $value
+                }
+                continue
+            }
             set ratio [expr {$value / [limit_of $base $term]}]
             if {$ratio > $worst} {
                 set worst $ratio
-                set worst_text "$name ([dict get $term_names $term], [format %.2f $value] V against [limit_of $base $term] V)"
+                set worst_text "$name ([describe $device $term], [format %.2f $value] V against [limit_of $base $term] V)"
             }
         }
         incr seen
     }
     if {!$done || $seen != [llength $devices]} {
-        fail "ngspice reported $seen of [llength $devices] devices"
+        fail "ngspice reported $seen of [llength $devices] devices and wells"
     }
-    return [list $worst $worst_text]
+    if {$forward eq ""} { fail "no junction was judged for forward bias" }
+    return [list $worst $worst_text $forward $forward_text $well_forward]
 }
 
 # MAIN
@@ -252,10 +355,13 @@ if {![file readable $raw]} { fail "no waveforms at $raw" }
 set subckts {}
 set top_lines {}
 set devices {}
+set wells {}
 set unrated 0
 load_netlist [file join $dir run.sp]
 foreach line $top_lines { expand $line "" {} }
 if {[llength $devices] == 0} { fail "no rated device in the netlist" }
+set rated [llength $devices]
+add_wells
 
 set script [file join $dir stress.cir]
 write_script $script $raw
@@ -263,8 +369,11 @@ if {[catch {exec ngspice -b $script 2>@1} output]} { fail "ngspice failed on the
 foreach line [split $output \n] {
     if {[regexp -nocase {^\s*error} $line]} { fail "ngspice: $line" }
 }
-lassign [judge [split $output \n]] worst worst_text
+lassign [judge [split $output \n]] worst worst_text forward forward_text well_forward
 
-puts "stress: [llength $devices] devices rated, $unrated resistors carry no rating"
+puts "stress: $rated devices and [expr {[llength $devices] - $rated}] well junctions rated, $unrated resistors carry no rating"
 puts "stress: highest is $worst_text"
 puts "stress_pct = [format %.1f [expr {100.0 * $worst}]]"
+puts "stress: largest forward bias is $forward_text"
+puts "junction_forward_v = [format %.3f $forward]"
+if {[llength $wells] > 0} { puts "well_forward_v = [format %.3f $well_forward]" }

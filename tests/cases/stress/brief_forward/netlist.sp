@@ -1,0 +1,2 @@
+nfet whose source dips below the substrate for 100 ns
+xsw out gate src 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
