@@ -19,8 +19,9 @@ proc check {name ok detail} {
 # Each case holds a netlist, the waveforms of its nodes as sources (or a raw file, rawfile, taken
 # as is), and the expected figure and device, or "fail" and an optional part of the message where
 # the measurement must refuse its input. Further lines expect the largest forward bias and its
-# junction ("forward 0.300 xsw") and well_forward_v ("well 0.300", or "well none" where it must
-# not be printed).
+# junction ("forward 0.300 xsw"), well_forward_v ("well 0.300", or "well none" where it must
+# not be printed) and the lowest node of the pump and discharge blocks with its raw file
+# ("lowest -0.200 xdut.xpump.well1 stress.raw", or "lowest none none").
 foreach case [lsort [glob -directory [file join $root tests cases stress] -type d *]] {
     set name stress/[file tail $case]
     set work [file join [pwd] build tests $name]
@@ -30,22 +31,33 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
     set expect [split [string trim [read [set handle [open [file join $case expect]]]]] \n]
     close $handle
 
-    if {[file exists [file join $case waves.sp]]} {
-        set handle [open [file join $case waves.sp]]
+    # waves.sp becomes stress.raw and waves_NAME.sp becomes NAME.raw. A first expect line
+    # "raws A B" names the raw files that the measurement is given.
+    foreach source [glob -nocomplain -directory $case waves*.sp] {
+        set raw_name stress.raw
+        regexp {^waves_(\w+)\.sp$} [file tail $source] -> raw_stem
+        if {[file tail $source] ne "waves.sp"} { set raw_name $raw_stem.raw }
+        set handle [open $source]
         set deck [read $handle]
         close $handle
-        set handle [open [file join $work waves.sp] w]
-        puts $handle "$deck\n.control\nset num_threads=1\nrun\nwrite stress.raw\n.endc\n.end"
+        set handle [open [file join $work [file tail $source]] w]
+        puts $handle "$deck\n.control\nset num_threads=1\nrun\nwrite $raw_name\n.endc\n.end"
         close $handle
         cd $work
-        catch {exec ngspice -b waves.sp >& waves.log}
+        catch {exec ngspice -b [file tail $source] >& [file rootname [file tail $source]].log}
         cd $root
-    } elseif {[file exists [file join $case rawfile]]} {
+    }
+    if {[file exists [file join $case rawfile]]} {
         file copy [file join $case rawfile] [file join $work stress.raw]
+    }
+    set raw_names {}
+    if {[lindex $expect 0 0] eq "raws"} {
+        set raw_names [lrange [lindex $expect 0] 1 end]
+        set expect [lrange $expect 1 end]
     }
 
     set ::env(SIGNOFF_DIR) $work
-    set status [catch {exec tclsh [file join $root tools stress.tcl] report 2>@1} output]
+    set status [catch {exec tclsh [file join $root tools stress.tcl] report {*}$raw_names 2>@1} output]
     set first [lindex $expect 0]
     if {[lindex $first 0] eq "fail"} {
         set reason [lrange $first 1 end]
@@ -78,6 +90,17 @@ foreach case [lsort [glob -directory [file join $root tests cases stress] -type 
                 regexp {well_forward_v = (\S+)} $output -> got_volts
                 set ok [expr {$ok && $got_volts eq $want_volts}]
                 append detail ", well_forward_v $want_volts, got $got_volts"
+            }
+            lowest {
+                set want_volts [lindex $line 1]
+                set want_node [join [lrange $line 2 end]]
+                set got_volts none
+                set got_node none
+                regexp {lowest_node_v = (\S+)} $output -> got_volts
+                regexp {lowest node is (\S+) in (\S+)} $output -> got_node got_raw
+                if {$want_volts ne "none"} { append got_node " $got_raw" }
+                set ok [expr {$ok && $got_volts eq $want_volts && $got_node eq $want_node}]
+                append detail ", lowest node $want_volts V at $want_node, got $got_volts at $got_node"
             }
             default {
                 set ok 0
@@ -131,46 +154,6 @@ foreach case [lsort [glob -directory [file join $root tests cases discharge] -ty
         }
     }
     check $name $ok "expected $expect, got $got"
-}
-
-# WELL FORWARD BIAS
-# The regulation bench's own measurement, run on waveforms with known forward biases. A case
-# whose expectation is "fail" must end with an ngspice error and no figure.
-set handle [open [file join $root benches regulation.sp]]
-set bench [read $handle]
-close $handle
-set wells_start [string first "* WELL FORWARD BIAS" $bench]
-set wells_end [string first "echo \"startup_us" $bench]
-if {$wells_start < 0 || $wells_end < 0} {
-    check wells/measurement 0 "no well forward measurement in benches/regulation.sp"
-} else {
-    set wells [string range $bench $wells_start [expr {$wells_end - 1}]]
-    foreach case [lsort [glob -directory [file join $root tests cases wells] -type d *]] {
-        set name wells/[file tail $case]
-        set work [file join [pwd] build tests $name]
-        file delete -force $work
-        file mkdir $work
-        set handle [open [file join $case waves.sp]]
-        set waves [read $handle]
-        close $handle
-        set handle [open [file join $work run.sp] w]
-        puts $handle "[string trimright $waves]\n.control\nset num_threads=1\ntran 10n 6u\n$wells\necho \"well_forward_v = \$&well_forward_v\"\n.endc\n.end"
-        close $handle
-        set expect [string trim [read [set handle [open [file join $case expect]]]]]
-        close $handle
-        cd $work
-        catch {exec ngspice -b run.sp 2>@1} output
-        cd $root
-        set errors [regexp -nocase -line {^\s*error} $output]
-        set value none
-        regexp -line {^well_forward_v = (\S+)\s*$} $output -> value
-        if {$expect eq "fail"} {
-            check $name $errors "expected an ngspice error, got '$value'"
-        } else {
-            check $name [expr {!$errors && [string is double -strict $value] && abs($value - $expect) < 0.005}] \
-                "expected $expect V, got '$value'"
-        }
-    }
 }
 
 # SETTLED PUMP BOUND

@@ -133,26 +133,37 @@ if {$found eq ""} {
 set run [lindex $found 0]
 
 # FIGURES
-set handle [open [file join $run run.log]]
-set log [read $handle]
-close $handle
+# The deck prints its own figures and the post scripts the ratings and junction figures.
+set log ""
+foreach name {run.log post.log} {
+    if {[file exists [file join $run $name]]} {
+        set handle [open [file join $run $name]]
+        append log \n[read $handle]
+        close $handle
+    }
+}
 set labels {
-    startup_us   {start-up to 7.0 V} us
-    vout_min_v   {regulated minimum} V
-    vout_max_v   {regulated maximum} V
-    vout_avg_v   {regulated mean} V
-    idd_ua       {supply current} uA
-    discharge_us {discharge to 0.5 V} us
-    residual_v   {highest pump node 20 us after disable} V
-    well_forward_v {largest p-well to deep n-well forward bias} V
+    startup_us         {start-up to 7.0 V} us
+    vout_min_v         {regulated minimum} V
+    vout_max_v         {regulated maximum} V
+    vout_avg_v         {regulated mean, settled} V
+    settled_step_v     {output step per pump edge, settled} V
+    settle_change_pct  {change of that step over the settled run} %
+    idd_ua             {supply current, settled} uA
+    discharge_us       {discharge to 0.5 V} us
+    residual_v         {highest pump node 20 us after disable} V
+    stress_pct         {highest device voltage against its rating} %
+    junction_forward_v {largest junction forward bias} V
+    well_forward_v     {largest p-well to deep n-well forward bias} V
+    lowest_node_v      {lowest pump or discharge node} V
 }
 puts "\nregulation on transistors (extracted pump array, other blocks schematic), $corner process, $vdd V, $temp C"
 set missing 0
 foreach {figure label unit} $labels {
     if {[regexp "\n$figure = (\\S+)" $log -> value]} {
-        puts [format "  %-40s %10.3f %s" $label $value $unit]
+        puts [format "  %-44s %10.3f %s" $label $value $unit]
     } else {
-        puts [format "  %-40s %10s" $label "not measured"]
+        puts [format "  %-44s %10s" $label "not measured"]
         set missing 1
     }
 }

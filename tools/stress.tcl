@@ -25,6 +25,11 @@ set isolated_wells {
     pump {vdd well1 v1 well2 v2 well3 v3 well4 v4 well5 v5 well6}
 }
 
+# LOWEST NODE
+# Every net of these blocks is watched for the lowest voltage of the run, because a pump or
+# discharge node below ground injects into the substrate.
+set watched_blocks {pump discharge}
+
 set term_names {
     ds {drain to source} gs {gate to source} bs {bulk to source} junction {junction reverse}
     pair {terminal pair} plates {across the plates} reverse {reverse}
@@ -145,7 +150,7 @@ proc list_wells {model prefix inner} {
 }
 
 proc expand {words prefix node_map} {
-    global subckts devices ratings unrated isolated_wells
+    global subckts devices ratings unrated isolated_wells watched_blocks watching watched
     lassign [instance_parts $words] model nodes
     set name $prefix[lindex $words 0]
     set mapped {}
@@ -160,10 +165,18 @@ proc expand {words prefix node_map} {
         set inner {}
         foreach port $ports node $mapped { dict set inner $port $node }
         if {[dict exists $isolated_wells $model]} { list_wells $model $name. $inner }
+        set watch [expr {$model in $watched_blocks}]
+        incr watching $watch
         foreach line [dict get $subckts $model lines] {
             expand $line $name. $inner
         }
+        incr watching -$watch
         return
+    }
+    if {$watching > 0} {
+        foreach node $mapped {
+            if {$node ne "0"} { dict set watched $node 1 }
+        }
     }
     if {![string match sky130_fd_pr__* $model]} { fail "$name uses $model, which is neither defined nor a kit device" }
     set base [string range $model 14 end]
@@ -222,7 +235,7 @@ proc forward_lines {out base} {
 }
 
 proc write_script {path raw} {
-    global devices ratings
+    global devices ratings watched
     set out [open $path w]
     # Batch ngspice refuses an empty netlist and an exit with no simulation, hence the idle
     # resistor here and the quit at the end.
@@ -281,6 +294,9 @@ proc write_script {path raw} {
         }
         incr index
     }
+    foreach node [dict keys $watched] {
+        puts $out "let low = vecmin(v($node))\necho \"lowest $node \$&low\""
+    }
     puts $out "echo stress done\nquit 0\n.endc\n.end"
     close $out
 }
@@ -299,15 +315,30 @@ proc describe {device term} {
 }
 
 proc judge {lines} {
-    global devices forward_terms
+    global devices forward_terms watched
     set worst -1.0
     set forward ""
     set well_forward ""
+    set lowest ""
+    set lowest_node ""
     set seen 0
+    set lows 0
     set done 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq "stress" && [lindex $words 1] eq "done"} { set done 1; continue }
+        if {[lindex $words 0] eq "lowest"} {
+            lassign $words - node value
+            if {![dict exists $watched $node] || ![string is double -strict $value]} {
+                fail "unreadable line from ngspice: $line"
+            }
+            if {$lowest eq "" || $value < $lowest} {
+                set lowest $value
+                set lowest_node $node
+            }
+            incr lows
+            continue
+        }
         if {[lindex $words 0] ne "device"} { continue }
         set index [lindex $words 1]
         if {![string is integer -strict $index] || $index < 0 || $index >= [llength $devices]} {
@@ -335,27 +366,29 @@ proc judge {lines} {
         }
         incr seen
     }
-    if {!$done || $seen != [llength $devices]} {
-        fail "ngspice reported $seen of [llength $devices] devices and wells"
+    if {!$done || $seen != [llength $devices] || $lows != [dict size $watched]} {
+        fail "ngspice reported $seen of [llength $devices] devices and wells and $lows of [dict size $watched] watched nodes"
     }
     if {$forward eq ""} { fail "no junction was judged for forward bias" }
-    return [list $worst $worst_text $forward $forward_text $well_forward]
+    return [list $worst $worst_text $forward $forward_text $well_forward $lowest $lowest_node]
 }
 
 # MAIN
-if {[lindex $argv 0] ne "report" || [llength $argv] != 1} {
-    puts stderr "usage: stress.tcl report (reads run.sp and stress.raw in \$SIGNOFF_DIR)"
+if {[lindex $argv 0] ne "report"} {
+    puts stderr "usage: stress.tcl report ?RAW ...? (reads run.sp and stress.raw or the named raw files in \$SIGNOFF_DIR)"
     exit 2
 }
+set raw_names [lrange $argv 1 end]
+if {[llength $raw_names] == 0} { set raw_names stress.raw }
 if {![info exists env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
 set dir $env(SIGNOFF_DIR)
-set raw [file join $dir stress.raw]
-if {![file readable $raw]} { fail "no waveforms at $raw" }
 
 set subckts {}
 set top_lines {}
 set devices {}
 set wells {}
+set watched {}
+set watching 0
 set unrated 0
 load_netlist [file join $dir run.sp]
 foreach line $top_lines { expand $line "" {} }
@@ -363,17 +396,46 @@ if {[llength $devices] == 0} { fail "no rated device in the netlist" }
 set rated [llength $devices]
 add_wells
 
-set script [file join $dir stress.cir]
-write_script $script $raw
-if {[catch {exec ngspice -b $script 2>@1} output]} { fail "ngspice failed on the waveforms: [string range $output end-400 end]" }
-foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*error} $line]} { fail "ngspice: $line" }
+# RUNS
+# Every raw file is one run of the same netlist, and each figure is the worst over the runs.
+set worst ""
+set forward ""
+set well_forward ""
+set lowest ""
+foreach raw_name $raw_names {
+    set raw [file join $dir $raw_name]
+    if {![file readable $raw]} { fail "no waveforms at $raw" }
+    set script [file join $dir stress_[file rootname $raw_name].cir]
+    write_script $script $raw
+    if {[catch {exec ngspice -b $script 2>@1} output]} { fail "ngspice failed on $raw_name: [string range $output end-400 end]" }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error} $line]} { fail "ngspice on $raw_name: $line" }
+    }
+    lassign [judge [split $output \n]] run_worst run_worst_text run_forward run_forward_text run_well run_lowest run_lowest_node
+    if {$worst eq "" || $run_worst > $worst} {
+        set worst $run_worst
+        set worst_text "$run_worst_text in $raw_name"
+    }
+    if {$forward eq "" || $run_forward > $forward} {
+        set forward $run_forward
+        set forward_text "$run_forward_text in $raw_name"
+    }
+    if {$run_well ne "" && ($well_forward eq "" || $run_well > $well_forward)} { set well_forward $run_well }
+    if {$run_lowest ne "" && ($lowest eq "" || $run_lowest < $lowest)} {
+        set lowest $run_lowest
+        set lowest_text "$run_lowest_node in $raw_name"
+    }
 }
-lassign [judge [split $output \n]] worst worst_text forward forward_text well_forward
 
+# A forward figure below zero means every such junction stayed reverse-biased, which reads as no
+# forward bias at all.
 puts "stress: $rated devices and [expr {[llength $devices] - $rated}] well junctions rated, $unrated resistors carry no rating"
 puts "stress: highest is $worst_text"
 puts "stress_pct = [format %.1f [expr {100.0 * $worst}]]"
 puts "stress: largest forward bias is $forward_text"
-puts "junction_forward_v = [format %.3f $forward]"
-if {[llength $wells] > 0} { puts "well_forward_v = [format %.3f $well_forward]" }
+puts "junction_forward_v = [format %.3f [expr {max(0.0, $forward)}]]"
+if {[llength $wells] > 0} { puts "well_forward_v = [format %.3f [expr {max(0.0, $well_forward)}]]" }
+if {[dict size $watched] > 0} {
+    puts "stress: lowest node is $lowest_text"
+    puts "lowest_node_v = [format %.3f $lowest]"
+}
