@@ -18,20 +18,31 @@ catest atest 0 30p
 ratest atest 0 100k
 
 * INPUTS
-* The cold run raises en at 1 us and drops it at 50 us. The clock runs on for 5 us of the
-* disable, long enough to show that the gate holds both phases, and then stops, because its edges
-* would set the step for the rest of the run. The second clock source is the clock inverted from
-* 55.2 us on, so the two cancel edge for edge. The settled run holds en high throughout.
+* The cold run raises en at 1 us and drops it 4 us after the first trip, which the control
+* section sets once it has seen the trip. The clock runs on for 5 us of the disable, long enough
+* to show that the gate holds both phases, and then stops, because its edges would set the step
+* for the rest of the run. The second clock source is the clock inverted from a whole period
+* on, so the two cancel edge for edge. The settled run holds en high throughout.
 .param settled=0 test_on=0
 vclk clk_src clk_stop pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
-vclk_stop clk_stop 0 pulse(0 {-vccd} 55.2u 5n 5n 245n 500n)
+vclk_stop clk_stop 0 pulse(0 {-vccd} 200u 5n 5n 245n 500n)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd} 50u {vccd} 50.005u {vccd*settled})
+ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd})
 ren en_src en 1k
 vtest test_src 0 {vccd*test_on}
 rtest test_src test 1k
 vref vref_src 0 1.2
 rref vref_src vref 10k
+
+* STEP CONTROL
+* vmarks drives nothing. The control section fills its PWL with flat corners after every clk
+* edge, and each corner is a breakpoint that holds the step short while the comparator decides
+* and the toggle passes its window. step_scale divides every step limit for the fine check.
+.param step_scale=1
+vmarks mark_node 0 pwl(0 0 0.2u 0 0.7u 0) r=0.2u
+rmarks mark_node 0 1meg
+vscale scale_node 0 {step_scale}
+rscale scale_node 0 1meg
 
 * STALE TRIP
 * The trip latch starts set, as after an earlier run, and must be cleared while en is low.
@@ -40,8 +51,8 @@ rref vref_src vref 10k
 * SETTLED STATE
 * The settled run starts with the stages sharing the lift evenly, vout just under the trip point
 * and each high flying node one step above the low one. The series midpoints have no DC path and
-* need a value in any case. The cold run starts every pump node at zero, as the discharge block
-* leaves it.
+* need a value in any case. The cold run pins each node where the operating point of the disabled
+* macro puts it: stage 1's flying nodes and well at vdd, every other pump node at zero.
 .param regulated=7.45
 .param step={(regulated - vdd)/6}
 .param n1={vdd + step} n2={vdd + 2*step} n3={vdd + 3*step} n4={vdd + 4*step} n5={vdd + 5*step}
@@ -49,7 +60,7 @@ rref vref_src vref 10k
 .param top4={max(n4, n3 + 1.1)} top5={max(n5, n4 + 1.1)} top6={max(regulated, n5 + 1.1)}
 .ic v(vout)={settled*regulated} v(xdut.v1)={settled*n1} v(xdut.v2)={settled*n2} v(xdut.v3)={settled*n3}
 .ic v(xdut.v4)={settled*n4} v(xdut.v5)={settled*n5}
-.ic v(xdut.xpump.fly1a)={settled*vdd} v(xdut.xpump.fly1b)={settled*top1} v(xdut.xpump.well1)={settled*top1}
+.ic v(xdut.xpump.fly1a)={vdd} v(xdut.xpump.fly1b)={vdd + settled*(top1 - vdd)} v(xdut.xpump.well1)={vdd + settled*(top1 - vdd)}
 .ic v(xdut.xpump.fly2a)={settled*top2} v(xdut.xpump.fly2b)={settled*n1} v(xdut.xpump.well2)={settled*top2}
 .ic v(xdut.xpump.fly3a)={settled*n2} v(xdut.xpump.fly3b)={settled*top3} v(xdut.xpump.well3)={settled*top3}
 .ic v(xdut.xpump.fly4a)={settled*top4} v(xdut.xpump.fly4b)={settled*n3} v(xdut.xpump.well4)={settled*top4}
@@ -71,6 +82,9 @@ foreach settled 0 1
     alterparam settled=1
     reset
   end
+  let scale = @vscale[dc]
+  let high = @vccd[dc]
+  let half = high/2
 
   * FALSE DIVIDER STATE
   * The kit's res_xhigh_po body turns negative beyond a few hundred volts, and a Newton step on a
@@ -78,7 +92,8 @@ foreach settled 0 1
   * nodes near -5 MV). A run stops as soon as any unit's interior leaves -5 to 20 V and starts
   * again with another step, so that every figure comes from a run whose divider stayed physical.
   let finished = 0
-  foreach step 20n 13n 9n 17n 11n 7n
+  foreach limit 20n 13n 9n 17n 11n 7n
+    let step = $limit*scale
     foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
       stop when v($node) > 20
       stop when v($node) < -5
@@ -99,30 +114,84 @@ foreach settled 0 1
       stop when v($node) > 20
       stop when v($node) < -5
     end
-    foreach mark 5u 10u 15u 20u 25u 30u 35u 40u 45u 50u 55u 60u 65u
+    foreach mark 5u 10u 15u 20u 25u 30u 35u 40u 45u 50u 55u 60u 65u 70u 75u 80u 85u 90u 95u
       stop when time = $mark
     end
+
+    * STEP MARKS
+    * Corners every 2 ns from 10 to 120 ns after each clk edge, which spans the strobe, the
+    * StrongARM's regeneration and hold, and the window at every corner.
+    let mark_from = 10n
+    let mark_to = 120n
+    let spacing = 50n*scale
+    let per_edge = floor((mark_to - mark_from)/spacing + 0.5) + 1
+    let marks = vector(4*per_edge + 6)*0
+    let marks[2] = 0.2u
+    let corner = 0
+    while corner < 2*per_edge
+      let marks[4 + 2*corner] = 0.2u + 250n*floor(corner/per_edge) + mark_from + spacing*(corner - per_edge*floor(corner/per_edge))
+      let corner = corner + 1
+    end
+    let marks[4*per_edge + 4] = 0.7u
+    alter @vmarks[pwl] = [ $&marks ]
+
+    * RUN
+    * The cold run pauses at its first trip, where the disable and the end of the run are set.
+    let tripped = 1 - $settled
+    let t_marks_off = 1
     if $settled = 0
-      set span = 70.5u
-      tran $step 70.5u
+      let t_end = 100u
+      stop when v(trip) > $&half when time > 1.5u
+      tran $&step 100u
     else
-      set span = 22u
-      tran $step 22u
+      let t_end = 22u
+      tran $&step 22u
     end
-    let reached = time[length(time) - 1]
     let next = 5u
-    while abs(reached - next) < 1n
-      echo "progress: $&reached s"
-      resume
-      let reached = time[length(time) - 1]
-      let next = next + 5u
+    let running = 1
+    while running
+      let last = length(time) - 1
+      let reached = time[last]
+      let running = 0
+      if abs(reached - next) < 1n
+        echo "progress: $&reached s"
+        let next = next + 5u
+        let running = 1
+      end
+      if tripped = 1
+        if v(trip)[last] > half
+          let tripped = 2
+          let t_disable = reached + 4u
+          let t_clock_off = 0.2u + 500n*ceil((t_disable + 5u - 0.2u)/500n)
+          let t_marks_off = t_clock_off + 50n
+          let t_end = t_disable + 20.5u
+          let enable = vector(10)*0
+          let enable[2] = 1u
+          let enable[4] = 1.005u
+          let enable[5] = high
+          let enable[6] = t_disable
+          let enable[7] = high
+          let enable[8] = t_disable + 5n
+          alter @ven[pwl] = [ $&enable ]
+          alter @vclk_stop[pulse] = [ 0 -$&high $&t_clock_off 5n 5n 245n 500n ]
+          stop when time = $&t_marks_off
+          stop when time = $&t_end
+          let running = 1
+        end
+      end
+      if abs(reached - t_marks_off) < 1n
+        alter @vmarks[pwl] = [ 0 0 0.2u 0 0.7u 0 ]
+        let running = 1
+      end
+      if running
+        resume
+      end
     end
-    let reached = time[length(time) - 1]
-    if reached > $span - 0.5u
+    if abs(reached - t_end) < 1n
       let finished = 1
       break
     end
-    echo "divider left its range at $&reached s with a $step step, run again"
+    echo "divider left its range at $&reached s with a $&step s step, run again"
     delete all
     reset
   end
@@ -136,19 +205,19 @@ foreach settled 0 1
     write stress.raw
 
     * COLD RUN
-    let half = v(vccd)[0]/2
     meas tran t_seven when v(vout)=7.0 rise=1
     let startup_us = (t_seven - 1.0025e-6)*1e6
-    meas tran t_first_trip when v(trip)=$&half rise=1
-    meas tran cold_max max v(vout) from=$&t_first_trip to=50u
-    meas tran cold_min min v(vout) from=$&t_first_trip to=50u
-    meas tran t_low when v(vout)=0.5 fall=1 td=50u
-    let discharge_us = (t_low - 50.0025e-6)*1e6
+    meas tran t_first_trip when v(trip)=$&half rise=1 from=1.5u
+    meas tran cold_max max v(vout) from=$&t_first_trip to=$&t_disable
+    meas tran cold_min min v(vout) from=$&t_first_trip to=$&t_disable
+    meas tran t_low when v(vout)=0.5 fall=1 td=$&t_disable
+    let discharge_us = (t_low - t_disable - 2.5n)*1e6
 
     * RESIDUAL CHARGE
+    let t_residual = t_disable + 20u
     let residual_v = 0
     foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
-      meas tran level find v($node) at=70u
+      meas tran level find v($node) at=$&t_residual
       if level > residual_v
         let residual_v = level
       end
@@ -180,7 +249,7 @@ foreach settled 0 1
       if edges = 0
         let t_start = t_edge
       end
-      let t_end = t_edge
+      let t_last = t_edge
       let t_before = t_edge - 5n
       let t_after = t_edge + 150n
       meas tran before find v(vout) at=$&t_before > /dev/null
@@ -204,9 +273,9 @@ foreach settled 0 1
     let settle_change_pct = 200*abs(late - early)/(late + early)
     meas tran settled_max max v(vout) from=$&t_start
     meas tran settled_min min v(vout) from=$&t_start
-    meas tran vout_avg_v avg v(vout) from=$&t_start to=$&t_end
-    meas tran isupply avg i(vdd) from=$&t_start to=$&t_end
-    meas tran iccd avg i(vccd) from=$&t_start to=$&t_end
+    meas tran vout_avg_v avg v(vout) from=$&t_start to=$&t_last
+    meas tran isupply avg i(vdd) from=$&t_start to=$&t_last
+    meas tran iccd avg i(vccd) from=$&t_start to=$&t_last
     let idd_ua = -(isupply + iccd)*1e6
     let step_v = (early + late)/(2*count)
 

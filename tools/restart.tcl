@@ -3,7 +3,7 @@
 # Restart run: enable, regulate, a 1.5 us disable and a warm re-enable, regulate, a 20 us
 # disable, and a cold restart whose start-up is compared with the first. The deck is the
 # regulation bench with its en source replaced, on the kit sections and cells that signoff
-# loads for the typical corner. Stress and well forward bias cover the whole run.
+# loads for the typical corner. Stress, junction forward bias and the lowest node cover the whole run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -61,12 +61,12 @@ close $handle
 
 # DECK
 set bench [slurp benches/regulation.sp]
-set en_old {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 55u {vccd} 55.005u 0)}
+set en_old {ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd} 50u {vccd} 50.005u {vccd*settled})}
 set en_new {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 40u {vccd} 40.005u 0 41.5u 0 41.505u {vccd} 70u {vccd} 70.005u 0 90u 0 90.005u {vccd})}
 if {[string first $en_old $bench] < 0} { fail "the regulation bench's en source has changed" }
 set bench [string map [list $en_old $en_new] $bench]
-# The clock runs to the end here, because en rises again after each disable.
-set stop_old {vclk_stop clk_stop 0 pulse(0 {-vccd} 60.2u 5n 5n 245n 500n)}
+# The clock and the step marks run to the end here, because en rises again after each disable.
+set stop_old {vclk_stop clk_stop 0 pulse(0 {-vccd} 55.2u 5n 5n 245n 500n)}
 if {[string first $stop_old $bench] < 0} { fail "the regulation bench's clock stop has changed" }
 set bench [string map [list $stop_old {vclk_stop clk_stop 0 0}] $bench]
 set control_start [string first ".control" $bench]
@@ -78,17 +78,16 @@ puts $deck "alcove-lift restart run"
 puts $deck [join $header \n]
 puts $deck ".include cells.spice"
 puts $deck [string map [list "spice/" "[file join $root spice]/"] $body]
-# The false-state guard and the well forward measurement are taken from the regulation bench.
-set guard_start [string first "let finished = 0" $bench]
-set guard_end [string first "write stress.raw" $bench]
+# The false-state guard and the step marks are taken from the regulation bench's cold run.
+set guard_start [string first "  let finished = 0" $bench]
+set guard_end [string first "  if \$settled = 0\n    write stress.raw" $bench]
 if {$guard_start < 0 || $guard_end < 0} { fail "the regulation bench has no divider guard" }
 set guard [string range $bench $guard_start [expr {$guard_end - 1}]]
-set guard [string map {"tran $step 75.5u" "tran $step 115u" "if reached > 75u" "if reached > 114.5u"} $guard]
-set wells_start [string first "* WELL FORWARD BIAS" $bench]
-set wells_end [string first "echo \"startup_us" $bench]
-if {$wells_start < 0 || $wells_end < 0} { fail "the regulation bench has no well forward measurement" }
-set wells [string range $bench $wells_start [expr {$wells_end - 1}]]
-puts $deck ".control\nset num_threads=1\n$guard\nwrite stress.raw\n$wells\necho \"well_forward_v = \$&well_forward_v\""
+foreach {old new} {"tran \$&step 70.5u" "tran \$&step 115u" "set span = 70.5u" "set span = 115u" "stop when time = 55.25u" ""} {
+    if {[string first $old $guard] < 0} { fail "the regulation bench's cold run has changed ($old)" }
+    set guard [string map [list $old $new] $guard]
+}
+puts $deck ".control\nset num_threads=1\nset settled = 0\nlet scale = 1\n$guard\nwrite stress.raw"
 puts $deck {let divider_max = 0
 foreach unit rb1 rb4 rt1 rt6 rt11 rt16 rt21
   let level = vecmax(abs(v(xdut.xdivider.x{$unit}.x0.t1)))
@@ -128,7 +127,7 @@ cd $work
 if {[catch {exec ngspice -b run.sp >& restart.log}]} { fail "ngspice failed, see [file join $work restart.log]" }
 set log [slurp restart.log]
 set figures {}
-foreach name {divider_max_v vout_before_restart_v residual_before_restart_v first_startup_us warm_startup_us second_startup_us change_pct well_forward_v} {
+foreach name {divider_max_v vout_before_restart_v residual_before_restart_v first_startup_us warm_startup_us second_startup_us change_pct} {
     if {![regexp "\n$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
         fail "no $name in [file join $work restart.log]"
     }
