@@ -1,4 +1,4 @@
-alcove-lift trip point: divider and comparator, slow and fast output ramps
+alcove-lift trip point: divider, comparator and clock generator, slow and fast output ramps
 
 .include spice/wires.spice
 
@@ -14,43 +14,74 @@ vout vout_src 0 dc {vstart} pwl(0 {vstart} 0.5u {vstart} {0.5u+3.2/rate} {vstart
 rout vout_src vout 1k
 cout vout 0 10p
 
-* DIVIDER AND COMPARATOR
+* BENCH CLOCK
+* 2 MHz from 0.2 us with 5 ns edges, through the clock pin's 1 kOhm.
+* vmark sits at 0 V and only adds breakpoints after each clk edge. A step across the strobe
+* edge, or one longer than the 3 ns in which a balanced latch diverges at ss_cold, can resolve
+* the StrongARM the wrong way, and a step of 2.8 ns in the window flipped the toggle before its
+* pulse at ss_cold. Fine corners every 0.5 ns from 3.5 to 14.5 ns after the edge starts cover
+* the strobe rise and regeneration, hold corners every 2 ns up to 40.5 ns the rest of the
+* strobe, and window corners every 2 ns from 52 to 100 ns the toggle pulse. At the five corners
+* the strobe crosses half supply 4.7 to 7.8 ns after the edge starts and falls back 23.0 to
+* 37.4 ns after it, and the toggle pulse runs from 54.6 to 97.2 ns at the widest. Move
+* fine_from and window_from with them.
+.param fine_from=3.5n fine=0.5n hold=2n window_from=52n
+.func fine_corner(k) {200n + fine_from + k*fine}
+.func hold_corner(k) {200n + fine_from + 22*fine + k*hold}
+.func window_corner(k) {200n + window_from + k*hold}
+vclk clk_src clk_mark pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
+vmark clk_mark 0 pwl(0 0 200n 0
++ {fine_corner(0)} 0 {fine_corner(1)} 0 {fine_corner(2)} 0 {fine_corner(3)} 0 {fine_corner(4)} 0
++ {fine_corner(5)} 0 {fine_corner(6)} 0 {fine_corner(7)} 0 {fine_corner(8)} 0 {fine_corner(9)} 0
++ {fine_corner(10)} 0 {fine_corner(11)} 0 {fine_corner(12)} 0 {fine_corner(13)} 0 {fine_corner(14)} 0
++ {fine_corner(15)} 0 {fine_corner(16)} 0 {fine_corner(17)} 0 {fine_corner(18)} 0 {fine_corner(19)} 0
++ {fine_corner(20)} 0 {fine_corner(21)} 0 {fine_corner(22)} 0
++ {hold_corner(1)} 0 {hold_corner(2)} 0 {hold_corner(3)} 0 {hold_corner(4)} 0 {hold_corner(5)} 0
++ {hold_corner(6)} 0 {hold_corner(7)} 0 {hold_corner(8)} 0 {hold_corner(9)} 0 {hold_corner(10)} 0
++ {hold_corner(11)} 0 {hold_corner(12)} 0 {hold_corner(13)} 0
++ {window_corner(0)} 0 {window_corner(1)} 0 {window_corner(2)} 0 {window_corner(3)} 0 {window_corner(4)} 0
++ {window_corner(5)} 0 {window_corner(6)} 0 {window_corner(7)} 0 {window_corner(8)} 0 {window_corner(9)} 0
++ {window_corner(10)} 0 {window_corner(11)} 0 {window_corner(12)} 0 {window_corner(13)} 0 {window_corner(14)} 0
++ {window_corner(15)} 0 {window_corner(16)} 0 {window_corner(17)} 0 {window_corner(18)} 0 {window_corner(19)} 0
++ {window_corner(20)} 0 {window_corner(21)} 0 {window_corner(22)} 0 {window_corner(23)} 0 {window_corner(24)} 0 450n 0) r=200n
+rclk clk_src clk 1k
+
+* REGULATION LOOP
+* Connected as in the top level, each block with its estimated wires.
+xclockgen clk en pump_on strobe phi1 phi2 vdd 0 clockgen
+xwires_clockgen clk en pump_on strobe phi1 phi2 vdd 0 wires_clockgen
 xdivider vout tap 0 divider
 xwires_divider vout tap 0 wires_divider
 xcomparator strobe en tap vref pump_on trip vdd vccd 0 comparator
 xwires_comparator strobe en tap vref pump_on trip vdd vccd 0 wires_comparator
+xbuffer test tap atest vdd 0 buffer
+xwires_buffer test tap atest vdd 0 wires_buffer
 
-* REFERENCE AND ENABLE
+* PHASE LINES
+* Each line carries the pump's load as one capacitor, sized from the extracted array at tt: two
+* 2 pF branches (stages 1 and 2), four series stacks of 4 pF and 4 pF (stages 3 to 6), and the
+* plate and line parasitics, 12.6 pF in all. It does not follow the cap corners, which move only
+* the phase edges. With the extracted pump in its place, both figures came from the same strobes at tt.
+cphi1 phi1 0 12.6p
+cphi2 phi2 0 12.6p
+
+* LOADS
+catest atest 0 30p
+ratest atest 0 100k
+ctrip trip 0 5f ;* sequencer input
+
+* INPUTS
 .param reference=1.2
 vref vref_src 0 {reference}
 rref vref_src vref 10k
 * en low for the first 0.3 us clears the latch, whatever state the operating point left.
 ven en_src 0 pwl(0 0 0.3u 0 0.305u {vccd})
 ren en_src en 1k
+vtest test_src 0 0
+rtest test_src test 1k
 
-* STROBE
-* 25 ns high at every clk edge, 4 MHz, shaped by two thick-oxide inverters from a 1 kOhm source.
-* The source has corners every 0.5 ns from 202.5 to 209 ns, where the latch regenerates, and every
-* 2 ns from there to 229 ns, where a latch left near balance at ss_cold still diverges with a time
-* constant near 3 ns. The breakpoints hold the step well below both, because a step across the
-* strobe edge, or longer than that time constant, can resolve the StrongARM the wrong way.
-vstb stb_src 0 pwl(0 0 200n 0
-+ 202.5n {0.5*vccd} 203n {0.6*vccd} 203.5n {0.7*vccd} 204n {0.8*vccd} 204.5n {0.9*vccd} 205n {vccd}
-+ 205.5n {vccd} 206n {vccd} 206.5n {vccd} 207n {vccd} 207.5n {vccd} 208n {vccd} 208.5n {vccd} 209n {vccd}
-+ 211n {vccd} 213n {vccd} 215n {vccd} 217n {vccd} 219n {vccd} 221n {vccd} 223n {vccd} 225n {vccd}
-+ 227n {vccd} 229n {vccd} 230n {vccd} 235n 0 450n 0) r=200n
-rstb stb_src stb_in 1k
-xsp1 stb_b stb_in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1 stb_b stb_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp2 strobe stb_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn2 strobe stb_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* NEXT STAGES
-* Clock gate input on pump_on, sequencer input on trip, test buffer input pair on tap.
-xgp gate_b pump_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgn gate_b pump_on 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ctrip trip 0 5f
-xbuf_in 0 tap 0 0 sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The toggle starts cleared, as after en low.
+.ic v(xclockgen.phase)=0
 
 .option method=gear
 .csparam trip_stop={0.75*vccd}
@@ -74,6 +105,7 @@ echo "trip_v = $&vout_at_trip"
 alterparam fast=1
 reset
 delete all
+save v(vout) v(tap) v(trip) v(vref) v(vccd)
 stop when v(trip) > $&trip_stop
 tran 20n 4.5u
 let half = v(vccd)[0]/2
