@@ -58,12 +58,12 @@ xbuffer test tap atest vdd 0 buffer
 xwires_buffer test tap atest vdd 0 wires_buffer
 
 * PHASE LINES
-* Each line carries the pump's load as one capacitor, sized from the extracted array at tt: two
-* 2 pF branches (stages 1 and 2), four series stacks of 4 pF and 4 pF (stages 3 to 6), and the
-* plate and line parasitics, 12.6 pF in all. It does not follow the cap corners, which move only
-* the phase edges. With the extracted pump in its place, both figures came from the same strobes at tt.
-cphi1 phi1 0 12.6p
-cphi2 phi2 0 12.6p
+* Each phase line of the pump carries 12 pF of flying capacitance, but 12.6 pF to ground made
+* the phase edges seven times slower than the extracted pump's. 1 pF gives its edges within
+* 0.15 ns (10 to 90%) and its crossings within 0.1 ns at tt, ss_cold and ff_hot. With the pump
+* itself in place, both figures came from the same strobes at those corners.
+cphi1 phi1 0 1p
+cphi2 phi2 0 1p
 
 * LOADS
 catest atest 0 30p
