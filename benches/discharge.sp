@@ -1,7 +1,8 @@
 alcove-lift discharge: disable from regulated levels at 8.1 V, then a 1.5 us disable and warm re-enable
 
 .include spice/wires.spice
-.option method=gear
+* chgtol=1e-15 keeps the latch nodes, a few femtofarads each, under the truncation error control.
+.option method=gear chgtol=1e-15
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -2,7 +2,9 @@ alcove-lift regulation: cold start, first trip and disable, then regulation from
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
-.option method=gear rshunt=1e15
+* The latch nodes hold a few femtofarads, so their whole swing is about 10 fC, the default
+* charge tolerance. chgtol=1e-15 brings them under the truncation error control.
+.option method=gear rshunt=1e15 chgtol=1e-15
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,14 +20,10 @@ catest atest 0 30p
 ratest atest 0 100k
 
 * INPUTS
-* The cold run raises en at 1 us and drops it 4 us after the first trip, which the control
-* section sets once it has seen the trip. The clock runs on for 5 us of the disable, long enough
-* to show that the gate holds both phases, and then stops, because its edges would set the step
-* for the rest of the run. The second clock source is the clock inverted from a whole period
-* on, so the two cancel edge for edge. The settled run holds en high throughout.
+* The cold run raises en at 1 us, and the control section drops it 4 us after the first trip and
+* ends the run 5.5 us later. The settled run holds en high throughout.
 .param settled=0 test_on=0
-vclk clk_src clk_stop pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
-vclk_stop clk_stop 0 pulse(0 {-vccd} 200u 5n 5n 245n 500n)
+vclk clk_src 0 pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd})
 ren en_src en 1k
@@ -35,12 +33,9 @@ vref vref_src 0 1.2
 rref vref_src vref 10k
 
 * STEP CONTROL
-* vmarks drives nothing. The control section fills its PWL with flat corners after every clk
-* edge, and each corner is a breakpoint that holds the step short while the comparator decides
-* and the toggle passes its window. step_scale divides every step limit for the fine check.
+* step_scale divides every step limit, for the check that the figures do not depend on the step.
+* vscale only carries it into the control section.
 .param step_scale=1
-vmarks mark_node 0 pwl(0 0 0.2u 0 0.7u 0) r=0.2u
-rmarks mark_node 0 1meg
 vscale scale_node 0 {step_scale}
 rscale scale_node 0 1meg
 
@@ -91,8 +86,12 @@ foreach settled 0 1
   * fast phase edge can throw a unit there, where it stays and drives its neighbours (interior
   * nodes near -5 MV). A run stops as soon as any unit's interior leaves -5 to 20 V and starts
   * again with another step, so that every figure comes from a run whose divider stayed physical.
+  * Every step limit is 2 ns or less. With longer steps, or with the default charge tolerance,
+  * the StrongARM, the SR latch and the toggle changed state within one step with nothing to drive
+  * them. Breakpoints across every strobe and window cost more than this limit, because each one
+  * restarts the integration at first order with a tenth of the corner spacing.
   let finished = 0
-  foreach limit 20n 13n 9n 17n 11n 7n
+  foreach limit 2n 1.3n 0.9n 1.7n 1.1n 0.7n
     let step = $limit*scale
     foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
       stop when v($node) > 20
@@ -114,77 +113,68 @@ foreach settled 0 1
       stop when v($node) > 20
       stop when v($node) < -5
     end
-    foreach mark 5u 10u 15u 20u 25u 30u 35u 40u 45u 50u 55u 60u 65u 70u 75u 80u 85u 90u 95u
-      stop when time = $mark
-    end
-
-    * STEP MARKS
-    * Corners every 2 ns from 10 to 120 ns after each clk edge, which spans the strobe, the
-    * StrongARM's regeneration and hold, and the window at every corner.
-    let mark_from = 10n
-    let mark_to = 120n
-    let spacing = 50n*scale
-    let per_edge = floor((mark_to - mark_from)/spacing + 0.5) + 1
-    let marks = vector(4*per_edge + 6)*0
-    let marks[2] = 0.2u
-    let corner = 0
-    while corner < 2*per_edge
-      let marks[4 + 2*corner] = 0.2u + 250n*floor(corner/per_edge) + mark_from + spacing*(corner - per_edge*floor(corner/per_edge))
-      let corner = corner + 1
-    end
-    let marks[4*per_edge + 4] = 0.7u
-    alter @vmarks[pwl] = [ $&marks ]
 
     * RUN
-    * The cold run pauses at its first trip, where the disable and the end of the run are set.
-    let tripped = 1 - $settled
-    let t_marks_off = 1
+    * The run pauses every microsecond. The cold run looks for its first trip there, sets its
+    * disable and end, and every 5 us the progress is printed.
+    let mark = 1u
+    while mark < 99.5u
+      stop when time = $&mark
+      let mark = mark + 1u
+    end
+    set tripped = 0
     if $settled = 0
+      tran $&step 100u 0 $&step
       let t_end = 100u
-      stop when v(trip) > $&half when time > 1.5u
-      tran $&step 100u
     else
+      tran $&step 22u 0 $&step
       let t_end = 22u
-      tran $&step 22u
     end
     let next = 5u
     let running = 1
     while running
-      let last = length(time) - 1
-      let reached = time[last]
+      let reached = time[length(time) - 1]
       let running = 0
+      if abs(reached - floor(reached/1u + 0.5)*1u) < 1n
+        let running = 1
+      end
       if abs(reached - next) < 1n
         echo "progress: $&reached s"
         let next = next + 5u
-        let running = 1
       end
-      if tripped = 1
-        if v(trip)[last] > half
-          let tripped = 2
-          let t_disable = reached + 4u
-          let t_clock_off = 0.2u + 500n*ceil((t_disable + 5u - 0.2u)/500n)
-          let t_marks_off = t_clock_off + 50n
-          let t_end = t_disable + 20.5u
-          let enable = vector(10)*0
-          let enable[2] = 1u
-          let enable[4] = 1.005u
-          let enable[5] = high
-          let enable[6] = t_disable
-          let enable[7] = high
-          let enable[8] = t_disable + 5n
-          alter @ven[pwl] = [ $&enable ]
-          alter @vclk_stop[pulse] = [ 0 -$&high $&t_clock_off 5n 5n 245n 500n ]
-          stop when time = $&t_marks_off
-          stop when time = $&t_end
-          let running = 1
+      if $settled = 0
+        if $tripped = 0
+          let t_trip = -1
+          meas tran t_trip when v(trip)=$&half rise=1 from=1.5u > /dev/null
+          if t_trip > 0
+            set tripped = 1
+            let t_disable = t_trip + 4u
+            let t_end = t_disable + 5.5u
+            let enable = vector(10)*0
+            let enable[2] = 1u
+            let enable[4] = 1.005u
+            let enable[5] = high
+            let enable[6] = t_disable
+            let enable[7] = high
+            let enable[8] = t_disable + 5n
+            alter @ven[pwl] = [ $&enable ]
+            stop when time = $&t_end
+          end
         end
       end
-      if abs(reached - t_marks_off) < 1n
-        alter @vmarks[pwl] = [ 0 0 0.2u 0 0.7u 0 ]
-        let running = 1
+      if abs(reached - t_end) < 1n | reached > 99.5u
+        let running = 0
       end
       if running
         resume
+      end
+    end
+    if $settled = 0
+      if $tripped = 0
+        if reached > 99.5u
+          echo "Error: no trip within 100 us of the cold run"
+          quit 1
+        end
       end
     end
     if abs(reached - t_end) < 1n
@@ -213,19 +203,8 @@ foreach settled 0 1
     meas tran t_low when v(vout)=0.5 fall=1 td=$&t_disable
     let discharge_us = (t_low - t_disable - 2.5n)*1e6
 
-    * RESIDUAL CHARGE
-    let t_residual = t_disable + 20u
-    let residual_v = 0
-    foreach node vout xdut.v1 xdut.v2 xdut.v3 xdut.v4 xdut.v5
-      meas tran level find v($node) at=$&t_residual
-      if level > residual_v
-        let residual_v = level
-      end
-    end
-
     set startup_us = "$&startup_us"
     set discharge_us = "$&discharge_us"
-    set residual_v = "$&residual_v"
     set cold_max = "$&cold_max"
     set cold_min = "$&cold_min"
   else
@@ -299,7 +278,6 @@ echo "vout_max_v = $&vout_max_v"
 echo "vout_avg_v = $&vout_avg_v"
 echo "idd_ua = $&idd_ua"
 echo "discharge_us = $discharge_us"
-echo "residual_v = $residual_v"
 echo "settled_step_v = $&step_v"
 echo "settle_change_pct = $&settle_change_pct"
 .endc

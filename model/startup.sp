@@ -2,7 +2,8 @@ alcove-lift start-up on transistors: whole macro from enable to 7.0 V, for the m
 
 .include spice/alcove_lift.spice
 .include spice/wires.spice
-.option method=gear rshunt=1e15
+* chgtol=1e-15 keeps the latch nodes, a few femtofarads each, under the truncation error control.
+.option method=gear rshunt=1e15 chgtol=1e-15
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -31,7 +32,8 @@ rref vref_src vref 10k
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vdd) v(xdut.strobe) v(xdut.xcomparator.xtap) v(xdut.xcomparator.xref) v(xdut.xcomparator.q)
+save v(xdut.xclockgen.phase) v(xdut.xclockgen.toggle) v(xdut.xclockgen.en_buf)
 * A stop condition reads only saved nodes.
 save xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
 save xdut.xdivider.xrt2.x0.t1 xdut.xdivider.xrt3.x0.t1 xdut.xdivider.xrt4.x0.t1 xdut.xdivider.xrt5.x0.t1 xdut.xdivider.xrt6.x0.t1
@@ -41,9 +43,10 @@ save xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.
 
 * FALSE DIVIDER STATE
 * As in the regulation bench, a run whose divider units leave -5 to 20 V is thrown away and
-* run again with another step. The run also stops once vout passes 7.0 V.
+* run again with another step, and no step exceeds 2 ns, so that no latch changes state without
+* its input. The run also stops once vout passes 7.0 V.
 let finished = 0
-foreach step 20n 13n 9n 17n
+foreach step 2n 1.3n 0.9n 1.7n
   foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
@@ -65,7 +68,7 @@ foreach step 20n 13n 9n 17n
     stop when v($node) < -5
   end
   stop when v(vout) > 7.05
-  tran $step 100u
+  tran $step 100u 0 $step
   let last = length(time) - 1
   if v(vout)[last] > 7.05
     let finished = 1
@@ -84,6 +87,7 @@ if finished = 0
   echo "Error: no run reached 7.0 V with the divider in range"
   quit 1
 end
+write startup.raw
 
 * START-UP TIME
 * From the midpoint of the en source edge, as in the regulation bench.

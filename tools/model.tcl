@@ -87,7 +87,11 @@ if {[catch {exec vvp -n $program {*}$plusargs 2>@1} output]} { fail "vvp: $outpu
 if {[catch {model_fit::figure $output startup_us} model_us]} { fail "model: $model_us" }
 
 # TRANSISTORS
+# The start-up run is void if a latch or the toggle changed state without its input.
 set startup_log [finish startup $startup_run]
+if {[catch {exec tclsh [file join $root tools decisions.tcl] report xdut. startup.raw 2>@1} message]} {
+    fail "transistor start-up: $message"
+}
 if {[catch {model_fit::figure $startup_log transistor_startup_us} transistor_us]} { fail "transistor start-up: $transistor_us" }
 if {[catch {model_fit::error_pct $model_us $transistor_us} error_pct]} { fail $error_pct }
 

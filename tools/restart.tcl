@@ -61,14 +61,10 @@ close $handle
 
 # DECK
 set bench [slurp benches/regulation.sp]
-set en_old {ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd} 50u {vccd} 50.005u {vccd*settled})}
+set en_old {ven en_src 0 pwl(0 {vccd*settled} 1u {vccd*settled} 1.005u {vccd})}
 set en_new {ven en_src 0 pwl(0 0 1u 0 1.005u {vccd} 40u {vccd} 40.005u 0 41.5u 0 41.505u {vccd} 70u {vccd} 70.005u 0 90u 0 90.005u {vccd})}
 if {[string first $en_old $bench] < 0} { fail "the regulation bench's en source has changed" }
 set bench [string map [list $en_old $en_new] $bench]
-# The clock and the step marks run to the end here, because en rises again after each disable.
-set stop_old {vclk_stop clk_stop 0 pulse(0 {-vccd} 55.2u 5n 5n 245n 500n)}
-if {[string first $stop_old $bench] < 0} { fail "the regulation bench's clock stop has changed" }
-set bench [string map [list $stop_old {vclk_stop clk_stop 0 0}] $bench]
 set control_start [string first ".control" $bench]
 set body [string range $bench 0 [expr {$control_start - 1}]]
 set body [regsub {^[^\n]*\n} $body ""]
@@ -78,16 +74,17 @@ puts $deck "alcove-lift restart run"
 puts $deck [join $header \n]
 puts $deck ".include cells.spice"
 puts $deck [string map [list "spice/" "[file join $root spice]/"] $body]
-# The false-state guard and the step marks are taken from the regulation bench's cold run.
+# The false-state guard and the step limit are taken from the regulation bench, run as its settled
+# run is, so that the cold run's disable is left out and en follows the source above.
 set guard_start [string first "  let finished = 0" $bench]
 set guard_end [string first "  if \$settled = 0\n    write stress.raw" $bench]
 if {$guard_start < 0 || $guard_end < 0} { fail "the regulation bench has no divider guard" }
 set guard [string range $bench $guard_start [expr {$guard_end - 1}]]
-foreach {old new} {"tran \$&step 70.5u" "tran \$&step 115u" "set span = 70.5u" "set span = 115u" "stop when time = 55.25u" ""} {
-    if {[string first $old $guard] < 0} { fail "the regulation bench's cold run has changed ($old)" }
+foreach {old new} {"tran \$&step 22u 0 \$&step" "tran \$&step 115u 0 \$&step" "let t_end = 22u" "let t_end = 115u" "while mark < 99.5u" "while mark < 114.5u" "reached > 99.5u" "reached > 114.5u"} {
+    if {[string first $old $guard] < 0} { fail "the regulation bench's run has changed ($old)" }
     set guard [string map [list $old $new] $guard]
 }
-puts $deck ".control\nset num_threads=1\nset settled = 0\nlet scale = 1\n$guard\nwrite stress.raw"
+puts $deck ".control\nset num_threads=1\nset settled = 1\nlet scale = 1\nlet high = @vccd\[dc\]\nlet half = high/2\n$guard\nwrite stress.raw"
 puts $deck {let divider_max = 0
 foreach unit rb1 rb4 rt1 rt6 rt11 rt16 rt21
   let level = vecmax(abs(v(xdut.xdivider.x{$unit}.x0.t1)))
