@@ -14,9 +14,9 @@ ven en_src 0 {vccd}
 ren en_src en 1k
 
 * CLOCK GENERATOR
-* The toggle starts cleared, as after en low. Left to the operating point it can sit
-* metastable and swallow the first edge.
-.ic v(xclockgen.phase)=0
+* The toggle starts cleared with its start latch set, as in a running pump, so that phi2 starts
+* high. Left to the operating point either latch can sit metastable and swallow the first edge.
+.ic v(xclockgen.phase)=0 v(xclockgen.started)={vdd}
 xclockgen clk en vdd strobe phi1 phi2 vdd 0 clockgen
 xwires_clockgen clk en vdd strobe phi1 phi2 vdd 0 wires_clockgen
 
@@ -57,7 +57,9 @@ xsn2 strobe_c strobe 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.7
 .control
 set num_threads=1
 save v(phi1) v(phi2) v(vdd)
-tran 1n 620n
+* The run ends at 700 ns, because the phase edge comes up to 110 ns after its clk edge at
+* ss_cold and the third crossing must fall inside the run.
+tran 1n 700n
 
 * phi1 rises at the first and third clk edges and falls at the second. The crossings at the
 * second and third edges are measured.

@@ -17,9 +17,10 @@ ven en_src 0 {vccd}
 ren en_src en 1k
 
 * CLOCK GENERATOR
-* pump_on is tied to vdd, so every clk edge moves the phases. The toggle starts cleared, which
-* puts phi1 low and phi2 high at time zero, as the initial state below assumes.
-.ic v(xclockgen.phase)=0
+* pump_on is tied to vdd, so every clk edge moves the phases. The toggle starts cleared with its
+* start latch set, as in a running pump, which puts phi1 low and phi2 high at time zero, as the
+* initial state below assumes.
+.ic v(xclockgen.phase)=0 v(xclockgen.started)={vdd}
 xclockgen clk en vdd strobe phi1 phi2 vdd 0 clockgen
 xwires_clockgen clk en vdd strobe phi1 phi2 vdd 0 wires_clockgen
 
