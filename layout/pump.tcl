@@ -10,10 +10,12 @@ cd $out_dir
 # branch's, in and out the stage input and output, well the stage's n-well and deep n-well.
 # The nMOS devices come first, because they share the p-well at the left of the stage.
 set devices {
-    {n nfet 2 fly  cross in   in   pair}
-    {v pfet 2 well out   in   well single}
-    {p pfet 4 fly  cross out  well pair}
-    {w pfet 1 fly  cross well well pair}
+    {n nfet 2   fly  cross in   in   pair}
+    {v pfet 4   well out   in   well single}
+    {v pfet 4   well out   in   well single}
+    {p pfet 2.5 fly  cross out  well pair}
+    {p pfet 2.5 fly  cross out  well pair}
+    {w pfet 1   fly  cross well well pair}
 }
 
 # Flying capacitor of each stage: MIM units a stack, stacks from the phase line inwards

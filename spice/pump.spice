@@ -20,11 +20,11 @@
 * STAGE 1
 xn1a fly1a fly1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* recharges the low flying node within the half period at ss_cold
 xn1b fly1b fly1a vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
-xp1a fly1a fly1b v1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* shortest L for the lowest Vtp, twice the width adds only 3% at ss_cold
-xp1b fly1b fly1a v1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
+xp1a fly1a fly1b v1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* shortest L for the lowest Vtp, drawn as two 2.5 um devices, wide enough to hold the ss_cold current with the slowed phase edges
+xp1b fly1b fly1a v1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
 xw1a fly1a fly1b well1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* well switch, charges only the well and bulk capacitor
 xw1b fly1b fly1a well1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
-xv1 well1 v1 vdd well1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* input clamp, holds the well at the stage input while the output sits below it
+xv1 well1 v1 vdd well1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ;* input clamp, holds the well at the stage input while the output sits below it, drawn as two 4 um devices
 xc1a1 fly1a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* 1 pF unit, two make the 2 pF branch, at most 2 vdd across
 xc1a2 fly1a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc1b1 fly1b phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -35,11 +35,11 @@ xcw12 well1 well_mid1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 * STAGE 2
 xn2a fly2a fly2b v1 v1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
 xn2b fly2b fly2a v1 v1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
-xp2a fly2a fly2b v2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
-xp2b fly2b fly2a v2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
+xp2a fly2a fly2b v2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
+xp2b fly2b fly2a v2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
 xw2a fly2a fly2b well2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw2b fly2b fly2a well2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
-xv2 well2 v2 v1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
+xv2 well2 v2 v1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ;* as xv1
 xc2a1 fly2a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc2a2 fly2a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc2b1 fly2b phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -53,11 +53,11 @@ xcw22 well2 well_mid2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 * one on the midpoint, which keeps met3 off the flying node.
 xn3a fly3a fly3b v2 v2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
 xn3b fly3b fly3a v2 v2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
-xp3a fly3a fly3b v3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
-xp3b fly3b fly3a v3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
+xp3a fly3a fly3b v3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
+xp3b fly3b fly3a v3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
 xw3a fly3a fly3b well3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw3b fly3b fly3a well3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
-xv3 well3 v3 v2 well3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
+xv3 well3 v3 v2 well3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ;* as xv1
 xc3a1 mid3a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit, four make the 4 pF lower stack
 xc3a2 mid3a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc3a3 mid3a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -80,11 +80,11 @@ xcw32 well3 well_mid3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 * STAGE 4
 xn4a fly4a fly4b v3 v3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
 xn4b fly4b fly4a v3 v3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
-xp4a fly4a fly4b v4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
-xp4b fly4b fly4a v4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
+xp4a fly4a fly4b v4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
+xp4b fly4b fly4a v4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
 xw4a fly4a fly4b well4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw4b fly4b fly4a well4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
-xv4 well4 v4 v3 well4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
+xv4 well4 v4 v3 well4 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ;* as xv1
 xc4a1 mid4a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc4a2 mid4a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc4a3 mid4a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -107,11 +107,11 @@ xcw42 well4 well_mid4 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 * STAGE 5
 xn5a fly5a fly5b v4 v4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
 xn5b fly5b fly5a v4 v4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
-xp5a fly5a fly5b v5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
-xp5b fly5b fly5a v5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
+xp5a fly5a fly5b v5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
+xp5b fly5b fly5a v5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
 xw5a fly5a fly5b well5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw5b fly5b fly5a well5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
-xv5 well5 v5 v4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
+xv5 well5 v5 v4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ;* as xv1
 xc5a1 mid5a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc5a2 mid5a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc5a3 mid5a phi1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
@@ -134,11 +134,11 @@ xcw52 well5 well_mid5 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* as xcw11
 * STAGE 6
 xn6a fly6a fly6b v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
 xn6b fly6b fly6a v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xn1a
-xp6a fly6a fly6b vout well6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
-xp6b fly6b fly6a vout well6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ;* as xp1a
+xp6a fly6a fly6b vout well6 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
+xp6b fly6b fly6a vout well6 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ;* as xp1a
 xw6a fly6a fly6b well6 well6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
 xw6b fly6b fly6a well6 well6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ;* as xw1a
-xv6 well6 vout v5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ;* as xv1
+xv6 well6 vout v5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ;* as xv1
 xc6a1 mid6a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc6a2 mid6a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
 xc6a3 mid6a phi2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ;* unit
