@@ -45,8 +45,12 @@ set num_threads=1
 * fast phase edge can throw a unit there, where it stays and drives its neighbours (interior
 * nodes near -5 MV). A run stops as soon as any unit's interior leaves -5 to 20 V and starts
 * again with another step, so that every figure comes from a run whose divider stayed physical.
+* The steps stay at 1 ns and below. With up to 20 ns, the comparator's StrongARM and the
+* toggle flip-flop changed state within one step while nothing drove them, which moved the
+* regulated output to 8.05 V at tt, and a 2 ns limit still left a false first trip at ff_cold.
+* At 1 ns no latch moved at any corner, and 0.5 ns gave the same figures at ff_cold.
 let finished = 0
-foreach step 20n 13n 9n 17n 11n 7n
+foreach step 1n 0.65n 0.45n 0.85n 0.55n 0.35n
   foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5

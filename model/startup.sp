@@ -41,9 +41,10 @@ save xdut.xdivider.xrt17.x0.t1 xdut.xdivider.xrt18.x0.t1 xdut.xdivider.xrt19.x0.
 
 * FALSE DIVIDER STATE
 * As in the regulation bench, a run whose divider units leave -5 to 20 V is thrown away and
-* run again with another step. The run also stops once vout passes 7.0 V.
+* run again with another step, and no step exceeds 1 ns. The run also stops once vout passes
+* 7.0 V.
 let finished = 0
-foreach step 20n 13n 9n 17n
+foreach step 1n 0.65n 0.45n 0.85n
   foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
     stop when v($node) > 20
     stop when v($node) < -5
