@@ -22,7 +22,7 @@ ren en_src en 1k
 * CLOCK GENERATOR
 * The toggle starts cleared, which puts phi1 low and phi2 high while en is high, as the initial
 * state below assumes.
-.ic v(xclockgen.phase)=0 v(xcomparator.q)={vdd} v(xcomparator.qb)=0
+.ic v(xclockgen.phase)=0 v(xclockgen.started)={vdd} v(xcomparator.q)={vdd} v(xcomparator.qb)=0
 xclockgen clk en pump_on strobe phi1 phi2 vdd 0 clockgen
 xwires_clockgen clk en pump_on strobe phi1 phi2 vdd 0 wires_clockgen
 

@@ -41,7 +41,7 @@ rscale scale_node 0 1meg
 
 * STALE TRIP
 * The trip latch starts set, as after an earlier run, and must be cleared while en is low.
-.ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0 v(xdut.xclockgen.phase)=0
+.ic v(xdut.xcomparator.q)={vdd} v(xdut.xcomparator.qb)=0 v(xdut.xclockgen.phase)=0 v(xdut.xclockgen.started)={settled*vdd}
 
 * SETTLED STATE
 * The settled run starts with the stages sharing the lift evenly, vout just under the trip point
