@@ -18,17 +18,13 @@ cout vout 0 10p
 * 2 MHz from 0.2 us with 5 ns edges, through the clock pin's 1 kOhm.
 * vmark sits at 0 V and only adds breakpoints after each clk edge. A step across the strobe
 * edge, or one longer than the 3 ns in which a balanced latch diverges at ss_cold, can resolve
-* the StrongARM the wrong way, and a step of 2.8 ns in the window flipped the toggle before its
-* pulse at ss_cold. Fine corners every 0.5 ns from 3.5 to 14.5 ns after the edge starts cover
-* the strobe rise and regeneration, hold corners every 2 ns up to 40.5 ns the rest of the
-* strobe, and window corners every 2 ns from 52 to 100 ns the toggle pulse. At the five corners
-* the strobe crosses half supply 4.7 to 7.8 ns after the edge starts and falls back 23.0 to
-* 37.4 ns after it, and the toggle pulse runs from 54.6 to 97.2 ns at the widest. Move
-* fine_from and window_from with them.
-.param fine_from=3.5n fine=0.5n hold=2n window_from=52n
+* the StrongARM the wrong way. Fine corners every 0.5 ns from 3.5 to 14.5 ns after the edge starts
+* cover the strobe rise and the regeneration, and hold corners every 2 ns up to 54.5 ns the rest
+* of the strobe. At the five corners the strobe crosses half supply 3.9 to 6.2 ns after the edge
+* starts and falls back 19.5 to 52.1 ns after it. Move fine_from and the hold count with them.
+.param fine_from=3.5n fine=0.5n hold=2n
 .func fine_corner(k) {200n + fine_from + k*fine}
 .func hold_corner(k) {200n + fine_from + 22*fine + k*hold}
-.func window_corner(k) {200n + window_from + k*hold}
 vclk clk_src clk_mark pulse(0 {vccd} 0.2u 5n 5n 245n 500n)
 vmark clk_mark 0 pwl(0 0 200n 0
 + {fine_corner(0)} 0 {fine_corner(1)} 0 {fine_corner(2)} 0 {fine_corner(3)} 0 {fine_corner(4)} 0
@@ -38,18 +34,16 @@ vmark clk_mark 0 pwl(0 0 200n 0
 + {fine_corner(20)} 0 {fine_corner(21)} 0 {fine_corner(22)} 0
 + {hold_corner(1)} 0 {hold_corner(2)} 0 {hold_corner(3)} 0 {hold_corner(4)} 0 {hold_corner(5)} 0
 + {hold_corner(6)} 0 {hold_corner(7)} 0 {hold_corner(8)} 0 {hold_corner(9)} 0 {hold_corner(10)} 0
-+ {hold_corner(11)} 0 {hold_corner(12)} 0 {hold_corner(13)} 0
-+ {window_corner(0)} 0 {window_corner(1)} 0 {window_corner(2)} 0 {window_corner(3)} 0 {window_corner(4)} 0
-+ {window_corner(5)} 0 {window_corner(6)} 0 {window_corner(7)} 0 {window_corner(8)} 0 {window_corner(9)} 0
-+ {window_corner(10)} 0 {window_corner(11)} 0 {window_corner(12)} 0 {window_corner(13)} 0 {window_corner(14)} 0
-+ {window_corner(15)} 0 {window_corner(16)} 0 {window_corner(17)} 0 {window_corner(18)} 0 {window_corner(19)} 0
-+ {window_corner(20)} 0 {window_corner(21)} 0 {window_corner(22)} 0 {window_corner(23)} 0 {window_corner(24)} 0 450n 0) r=200n
++ {hold_corner(11)} 0 {hold_corner(12)} 0 {hold_corner(13)} 0 {hold_corner(14)} 0 {hold_corner(15)} 0
++ {hold_corner(16)} 0 {hold_corner(17)} 0 {hold_corner(18)} 0 {hold_corner(19)} 0 {hold_corner(20)} 0 450n 0) r=200n
 rclk clk_src clk 1k
 
 * REGULATION LOOP
-* Connected as in the top level, each block with its estimated wires.
-xclockgen clk en pump_on strobe phi1 phi2 vdd 0 clockgen
-xwires_clockgen clk en pump_on strobe phi1 phi2 vdd 0 wires_clockgen
+* Connected as in the top level, each block with its estimated wires, except that the clock
+* generator's en is held low. Its strobe runs from clk alone, and its parked phases carry no
+* figure here but cost most of the run time when they switch.
+xclockgen clk clockgen_en pump_on strobe phi1 phi2 vdd 0 clockgen
+xwires_clockgen clk clockgen_en pump_on strobe phi1 phi2 vdd 0 wires_clockgen
 xdivider vout tap 0 divider
 xwires_divider vout tap 0 wires_divider
 xcomparator strobe en tap vref pump_on trip vdd vccd 0 comparator
@@ -58,10 +52,7 @@ xbuffer test tap atest vdd 0 buffer
 xwires_buffer test tap atest vdd 0 wires_buffer
 
 * PHASE LINES
-* Each phase line of the pump carries 12 pF of flying capacitance, but 12.6 pF to ground made
-* the phase edges seven times slower than the extracted pump's. 1 pF gives its edges within
-* 0.15 ns (10 to 90%) and its crossings within 0.1 ns at tt, ss_cold and ff_hot. With the pump
-* itself in place, both figures came from the same strobes at those corners.
+* The parked phase lines each carry a 1 pF stand-in for the pump.
 cphi1 phi1 0 1p
 cphi2 phi2 0 1p
 
@@ -77,6 +68,8 @@ rref vref_src vref 10k
 * en low for the first 0.3 us clears the latch, whatever state the operating point left.
 ven en_src 0 pwl(0 0 0.3u 0 0.305u {vccd})
 ren en_src en 1k
+vclockgen_en clockgen_en_src 0 0
+rclockgen_en clockgen_en_src clockgen_en 1k
 vtest test_src 0 0
 rtest test_src test 1k
 
