@@ -79,6 +79,12 @@ rtest test_src test 1k
 .option method=gear
 .csparam trip_stop={0.75*vccd}
 
+* MISMATCH SAMPLES
+* vsample carries the kit's mismatch switch into the control section. A mismatch sample runs the
+* slow ramp alone, because only trip_v has a mismatch row.
+vsample sample_node 0 {MC_MM_SWITCH}
+rsample sample_node 0 1meg
+
 .control
 set num_threads=1
 save v(vout) v(tap) v(trip) v(vref) v(vccd)
@@ -95,6 +101,10 @@ meas tran vout_at_trip find v(vout) at=t_trip
 echo "trip_v = $&vout_at_trip"
 
 * FAST RAMP
+let sample = @vsample[dc]
+if sample > 0.5
+  quit 0
+end
 alterparam fast=1
 reset
 delete all
