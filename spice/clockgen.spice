@@ -180,4 +180,15 @@ xr80 drive1 phi1 vss sky130_fd_pr__res_high_po w=8 l=9.6 ;* about 440 ohm, at mo
 xp81 drive2 comp4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58 ;* as xp80
 xn81 drive2 comp4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ;* as xn80
 xr81 drive2 phi2 vss sky130_fd_pr__res_high_po w=8 l=9.6 ;* as xr80
+
+* PHASE PARKING
+* While the discharge block empties the pump, the flying capacitors pull both lines below vss
+* through the series resistors (-0.34 V at ff_cold). A switch at the pump side of each resistor
+* holds the line while en is low.
+* The falling phi2 edge of the parking drags phi1 down through the pump, so the switches take en
+* directly and close before the phase path has moved.
+xp82 park en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ;* drives both park switches, off with en at vccd as in the input buffers
+xn82 park en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn83 phi1 park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ;* as the driver's nMOS, small against 440 ohm
+xn84 phi2 park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ;* as xn83
 .ends clockgen
