@@ -15,23 +15,23 @@ ren en_src en 1k
 
 * BENCH CLOCKS
 * Each phase is a ramp source behind the clockgen's own output path, with values taken from the
-* schematic clockgen at tt driving the extracted pump held at 8.0 V (0.05 ns steps).
-* - The driver node (drive1, drive2) moves 10 to 90% in 0.41 ns rising and 0.34 ns falling, so
-*   both ramps take 0.5 ns from rail to rail here. Crossing and non-overlapping clocks must
+* schematic clockgen at tt driving the extracted pump held at 8.0 V (pump bench, a probe source in
+* series with each res_high_po, 0.05 ns steps).
+* - The driver node (drive1, drive2) moves 10 to 90% in 0.52 ns rising and 0.47 ns falling, so
+*   both ramps take 0.6 ns from rail to rail here. Crossing and non-overlapping clocks must
 *   share their edges, hence one value for both.
-* - The driver measured 37 ohm (pMOS) and 32 ohm (nMOS) once it carried 2 mA or more, and 35 ohm
-*   stands for both. The series res_high_po (w 16, l 7.5, 178 ohm at tt) is the kit's device, so
-*   it follows the resistor corner as the clockgen's does.
-* The same runs gave driver edges of 0.47 to 0.55 ns at ss_cold and 0.32 to 0.39 ns at ff_hot,
-* and 42 to 56 ohm and 30 to 32 ohm. The tt values serve every corner, because a plain deck
+* - Once its own edge was over, the driver read 116 ohm (pMOS) and 102 ohm (nMOS) while it
+*   carried 0.2 to 1.3 mA into the pump, and 110 ohm stands for both. The series res_high_po
+*   (w 8, l 9.6, 439 ohm at tt) is the kit's device, so it follows the resistor corner as the
+*   clockgen's does.
+* The same runs gave driver edges of 0.63 to 0.78 ns at ss_cold and 0.44 to 0.45 ns at ff_hot,
+* and 109 to 159 ohm and 100 to 101 ohm. The tt values serve every corner, because a plain deck
 * cannot follow the process or temperature.
-* The clockgen's keepers are left out. They tie phi1 to phi2 and would set their own crossing,
-* where this bench must place each edge itself.
 * offset is the overlap in ns between the mid-supply points of one phase rising and the other
 * falling (negative for a gap). Each edge moves by half of it, so both phases stay high for
 * 250 ns + offset. nonoverlap moves the edges one whole edge apart instead, so that each rising
 * ramp starts exactly where the falling one ends.
-.param edge=0.5n
+.param edge=0.6n
 .param offset=0
 .param nonoverlap=0
 * Plain arithmetic selects the lead, because ngspice reads "c ? -x : y" as +x.
@@ -39,10 +39,10 @@ ren en_src en 1k
 .param first=20n
 vphi1 phi1_src 0 pulse(0 {vdd} {first - lead/2 - edge/2} {edge} {edge} {250n + lead - edge} 500n)
 vphi2 phi2_src 0 pulse({vdd} 0 {first + lead/2 - edge/2} {edge} {edge} {250n - lead - edge} 500n)
-rdrive1 phi1_src drive1 35
-rdrive2 phi2_src drive2 35
-xr1 drive1 phi1 0 sky130_fd_pr__res_high_po w=16 l=7.5
-xr2 drive2 phi2 0 sky130_fd_pr__res_high_po w=16 l=7.5
+rdrive1 phi1_src drive1 110
+rdrive2 phi2_src drive2 110
+xr1 drive1 phi1 0 sky130_fd_pr__res_high_po w=8 l=9.6
+xr2 drive2 phi2 0 sky130_fd_pr__res_high_po w=8 l=9.6
 * The clockgen's wire estimate stays on the phases as in the pump bench. Its other ports are grounded.
 xwires_clockgen 0 0 0 0 phi1 phi2 vdd 0 wires_clockgen
 

@@ -17,8 +17,8 @@ module alcove_lift (
     // PARAMETERS
     // Each can be set as +name=value. The pump, divider and comparator defaults come from the
     // model bench at tt on the extracted pump (doc/model.rst). discharge_tau fits the discharge
-    // bench at tt, the two delays are the clock generator's timers, and the overlap losses stay
-    // zero until a run supplies them.
+    // bench at tt and the two delays the clock generator in the pump bench at tt. The overlap
+    // losses stay zero until a run supplies them.
     real stage_res         = 115.5e3;   // ohm, one stage at the 2 MHz characterisation clock
     real stage_gain        = 0.9696;    // open-circuit step of a stage, share of vdd
     real packet_max        = 1.827e-12; // C, most charge a stage moves at one edge
@@ -30,8 +30,8 @@ module alcove_lift (
     real discharge_tau     = 55.0;      // ns, 8.1 V to 0.5 V in 0.153 us
     real load_cap          = 10e-12;    // F
     real load_current      = 2e-9;      // A
-    real strobe_delay      = 25.0;      // ns from a clk edge to the comparator strobe
-    real edge_delay        = 65.0;      // ns from a clk edge to the phase edge it opens
+    real strobe_delay      = 4.9;       // ns, clk edge to strobe (pump bench at tt)
+    real edge_delay        = 61.8;      // ns, clk edge to phase crossing (pump bench at tt)
     real hold_v            = 0.0;       // V
     real overlap_ns        = 0.0;       // ns, > 0 overlap, < 0 non-overlap gap
     real edge_loss_overlap = 0.0;       // C/ns, per stage and edge

@@ -168,10 +168,15 @@ proc report {work peak} {
     }
     foreach point $transistors { dict set measured [expr {double([lindex $point 0])}] [lindex $point 1] }
 
+    # bench clock edge
+    if {![regexp -line {^\.param edge=(\S+)n$} [slurp [file join $root benches overlap.sp]] -> edge] || ![is_number $edge]} {
+        fail "no edge parameter in benches/overlap.sp"
+    }
+
     set csv [file join $root doc overlap_sweep.csv]
     set text "# made by make sweep-overlap (tools/sweep.tcl) at tt, 1.8 V, 27 C\n"
     append text "# model: model/alcove_lift.sv held at 8.0 V, overlap terms fitted to the transistor points\n"
-    append text "# transistor: benches/overlap.sp circuit, extracted pump, bench clocks with 0.5 ns edges\n"
+    append text "# transistor: benches/overlap.sp circuit, extracted pump, bench clocks with $edge ns edges\n"
     append text [format "# edge_loss_overlap = %.4g C/ns, edge_loss_gap = %.4g C/ns, model peak at %g ns\n" \
         [dict get $fit overlap] [dict get $fit gap] $peak]
     append text "offset_ns,model_iout_ua,transistor_iout_ua\n"
