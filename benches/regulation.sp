@@ -77,9 +77,6 @@ foreach settled 0 1
     alterparam settled=1
     reset
   end
-  let scale = @vscale[dc]
-  let high = @vccd[dc]
-  let half = high/2
 
   * FALSE DIVIDER STATE
   * The kit's res_xhigh_po body turns negative beyond a few hundred volts, and a Newton step on a
@@ -92,6 +89,11 @@ foreach settled 0 1
   * restarts the integration at first order with a tenth of the corner spacing.
   let finished = 0
   foreach limit 2n 1.3n 0.9n 1.7n 1.1n 0.7n
+    * A new attempt sits in a new plot, so its settings are read again.
+    let scale = @vscale[dc]
+    let high = @vccd[dc]
+    let half = high/2
+    let finished = 0
     let step = $limit*scale
     foreach node xdut.xdivider.xrb1.x0.t1 xdut.xdivider.xrb2.x0.t1 xdut.xdivider.xrb3.x0.t1 xdut.xdivider.xrb4.x0.t1 xdut.xdivider.xrt1.x0.t1
       stop when v($node) > 20
@@ -117,13 +119,24 @@ foreach settled 0 1
     * RUN
     * The run pauses every microsecond. The cold run looks for its first trip there, sets its
     * disable and end, and every 5 us the progress is printed.
+    * A stop at the run's own end leaves the analysis paused there, and the next tran after a
+    * reset would then pause at once, so the settled run has no stop at 22 us.
+    let run_end = 100u
+    if $settled = 1
+      let run_end = 22u
+    end
     let mark = 1u
-    while mark < 99.5u
+    while mark < run_end - 0.5u
       stop when time = $&mark
       let mark = mark + 1u
     end
     set tripped = 0
     if $settled = 0
+      let enable = vector(6)*0
+      let enable[2] = 1u
+      let enable[4] = 1.005u
+      let enable[5] = high
+      alter @ven[pwl] = [ $&enable ]
       tran $&step 100u 0 $&step
       let t_end = 100u
     else
@@ -178,15 +191,35 @@ foreach settled 0 1
       end
     end
     if abs(reached - t_end) < 1n
-      let finished = 1
-      break
+      * LATCH CHECK
+      * A resolved StrongARM that changes sides while strobe is steady, or a change of phase
+      * with the toggle shut while enabled, has nothing to drive it. The run is made again with
+      * the next step, and tools/decisions.tcl still judges the run that is kept.
+      let supply = v(vdd)[0]
+      let points = length(time)
+      let arm = v(xdut.xcomparator.xtap) - v(xdut.xcomparator.xref)
+      let arm_before = arm[0,points-2]
+      let arm_after = arm[1,points-1]
+      let strobe_level = v(xdut.strobe) gt 0.9*supply
+      let flips = (arm_before*arm_after lt 0) * (abs(arm_before) gt supply/2) * (abs(arm_after) gt supply/2) * strobe_level[0,points-2] * strobe_level[1,points-1]
+      let phase_state = v(xdut.xclockgen.phase) gt supply/2
+      let gate_open = v(xdut.xclockgen.toggle) gt supply/2
+      let enabled = (v(xdut.xclockgen.en_buf) gt supply/2) * (v(xdut.xclockgen.en_bar) lt supply/2)
+      let stray = (phase_state[0,points-2] ne phase_state[1,points-1]) * (1 - gate_open[0,points-2]) * (1 - gate_open[1,points-1]) * enabled[0,points-2] * enabled[1,points-1]
+      let events = (mean(flips) + mean(stray))*(points - 1)
+      if events < 0.5
+        let finished = 1
+        break
+      end
+      echo "latch check: $&events latch changes with nothing to drive them, with a $&step s step, run again"
+    else
+      echo "divider left its range at $&reached s with a $&step s step, run again"
     end
-    echo "divider left its range at $&reached s with a $&step s step, run again"
     delete all
     reset
   end
   if finished = 0
-    echo "no run kept the divider in range"
+    echo "no run kept the divider in range and its latches still"
     quit 1
   end
   delete all

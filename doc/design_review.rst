@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working by
 hand from the requirements and the plan. A second reading of the plan and the specification
-added the case listed as S1. The review of the first cut found the cases C1 to C6. Each case is kept here with the test or run that covers it.
+added the case listed as S1. The review of the first cut found the cases C1 to C6, and a
+reading of the waveforms of a signed-off CI run found C7 to C13. Each case is kept here with
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +31,9 @@ added the case listed as S1. The review of the first cut found the cases C1 to C
        re-enable started warm and the self-test count depended on the off time.
      - high
      - Pull-downs on V1 to V5 driven with the vout switch.
-     - Regulation bench prints residual_v, held below 0.5 V by the project row residual.
-       Restart run recorded in doc/runs.rst: the second start-up is 3.4% faster, a listed
-       miss.
+     - Discharge bench prints residual_v from regulated levels at every corner, held below
+       0.5 V by the project row residual_block. Restart run recorded in doc/runs.rst: the
+       second start-up is faster, a listed miss (restart_match in signoff/pending).
    * - R3
      - The Favrat switches cut off once a stage step falls below the pMOS threshold, so
        start-up is charge-limited and slower than a resistive model predicts.
@@ -130,11 +132,85 @@ added the case listed as S1. The review of the first cut found the cases C1 to C
      - The StrongARM's decisions in the trip bench depended on the simulator's step (a false
        tap-high decision with the tap 66 mV low on a 2 ns step).
      - medium
-     - The trip bench's strobe source has breakpoints every 0.5 ns across the regeneration
-       and every 2 ns through the hold, and each ramp stops at the trip.
+     - The trip bench's strobe comes from the clockgen, and the bench's breakpoint source
+       holds the step to 0.5 ns from 3.5 to 14.5 ns after each clk edge (the strobe rises 3.9
+       to 6.2 ns after it) and to 2 ns through the hold to 54.5 ns. Each ramp stops at the
+       trip.
      - Recorded runs with every step limit divided by ten at tt and ss_cold in doc/runs.rst.
    * - C6
      - make sim printed nothing for 12 minutes.
      - low
      - The regulation bench prints its simulated time every 5 us, and make sim shows it.
      - Tests of the progress parser in tests/run.tcl.
+   * - C7
+     - With a 20 ns maximum step the regulation bench held latch events that nothing drove.
+       At ff_hot a resolved StrongARM flipped in one 0.65 ns step with strobe steady, and the
+       toggle flip-flop changed phase twice in one window, which set the README's highest
+       output of 7.662 V. ss_cold showed 15 changes of phase with no window open.
+     - high
+     - Restarts of three events from their node voltages at a 5 ps step showed them to be
+       numerical (doc/failures/latch-jumps-whole-circuit.md). A 53 fF MIM on the toggle's
+       master and slave nodes, steps of 2 ns at most and a charge tolerance of 1 fC in every
+       whole-circuit deck.
+     - The decision check (tools/decisions.tcl, known-answer tests in tests/cases/decisions
+       in both orders, with missing and garbled input) voids any run of the regulation,
+       discharge and model benches with a change of phase outside a window, two in one
+       window, or a resolved latch that changes state while strobe is steady. Runs with every
+       step limit divided by ten at tt and ss_cold in doc/runs.rst.
+   * - C8
+     - en low left phi2 high, so the first edge after enable pulled the empty phi2 branch to
+       -1.16 to -1.41 V and v1 to v5 to -0.60 to -0.74 V at every corner. The discharge
+       switches' n+ drains then conducted into the substrate.
+     - high
+     - The clockgen's start latch parks both phases low while en is low, and the first edge
+       after enable raises phi1 alone. A w=40 switch at the pump end of each phase line holds
+       it at vss while en is low, because the parking edge and the discharge otherwise pulled
+       the lines to -0.34 V through their series resistors.
+     - Project rows lowest_node (regulation bench) and lowest_node_block (discharge bench),
+       lowest node of the pump and the discharge block over the whole run, at least -0.3 V at
+       every corner. The planted fault tests/faults/phi2_not_parked.patch undoes both parts
+       and is caught by lowest_node_block.
+   * - C9
+     - The phases stepped in 0.3 to 0.55 ns, and the flying nodes passed their wells by up to
+       0.93 V at every edge. The macro drew 18.3 uA at tt, 16.9 uA of it in the clockgen.
+     - high
+     - A clockgen of poly-RC delay stages and drivers behind 440 ohm of res_high_po with no
+       keepers, pump pMOS of 5 um and input clamps of 8 um. The flying nodes pass their wells
+       by at most 0.44 V on the pump bench at 8.0 V, and the macro draws 9.55 uA at tt (split
+       in doc/runs.rst).
+     - The stress measurement reads every diffusion-to-well, well-to-well and
+       well-to-substrate junction from terminal voltages and names the device with the
+       largest forward bias (tests in tests/cases/stress). Project rows junction_forward and
+       junction_forward_block, at most 0.5 V at every corner. Start-up from an empty pump
+       still exceeds them (signoff/pending).
+   * - C10
+     - The regulation window ran from the first trip to 55 us, before the pump had settled.
+       The step per pump edge grew from 0.056 to 0.100 V over it at tt.
+     - medium
+     - The regulation bench makes a cold run for start-up, overshoot and discharge, and a
+       settled run from the even share of the lift. Mean output and supply current come from
+       whole cycles of the settled run, the extremes from both.
+     - Project row settled: the mean step per edge changes by at most 5% between the earlier
+       and the later half of the settled run, at every corner.
+   * - C11
+     - The 1.5 us disable and warm re-enable ran only in the restart run, outside CI.
+     - medium
+     - The discharge bench's second run starts from regulated levels, disables for 1.5 us and
+       re-enables with the clockgen and comparator in the loop.
+     - Project rows ratings_block (at 2.0 V), well_forward_block, junction_forward_block and
+       lowest_node_block at every corner.
+   * - C12
+     - No device held the deep n-well to substrate junctions, so they were not judged.
+     - medium
+     - The stress measurement judges each stage's deep n-well against the substrate at the
+       kit's 10.5 V from terminal voltages.
+     - stress_pct of the regulation and discharge benches at every corner, tests in
+       tests/cases/stress. The pending row dnw_junction_rating is gone.
+   * - C13
+     - The trip bench took its strobe from an ideal source and loaded the tap with one small
+       native nMOS, about 0.15 pF below the buffer's input.
+     - medium
+     - The tap drives the buffer itself (test low), and the strobe comes from the clockgen
+       driven by the bench clock through 1 kOhm. The compensation was kept, because the tap
+       still leads on the fast ramp.
+     - Trip bench trip_v and trip_fast_v at every corner and over the mismatch seeds.

@@ -71,8 +71,28 @@ foreach step 2n 1.3n 0.9n 1.7n
   tran $step 100u 0 $step
   let last = length(time) - 1
   if v(vout)[last] > 7.05
-    let finished = 1
-    break
+    * LATCH CHECK
+    * As in the regulation bench, a run in which a resolved StrongARM changes sides while strobe
+    * is steady, or phase changes with the toggle shut, is run again with the next step.
+    let supply = v(vdd)[0]
+    let arm = v(xdut.xcomparator.xtap) - v(xdut.xcomparator.xref)
+    let arm_before = arm[0,last-1]
+    let arm_after = arm[1,last]
+    let strobe_level = v(xdut.strobe) gt 0.9*supply
+    let flips = (arm_before*arm_after lt 0) * (abs(arm_before) gt supply/2) * (abs(arm_after) gt supply/2) * strobe_level[0,last-1] * strobe_level[1,last]
+    let phase_state = v(xdut.xclockgen.phase) gt supply/2
+    let gate_open = v(xdut.xclockgen.toggle) gt supply/2
+    let enabled = v(xdut.xclockgen.en_buf) gt supply/2
+    let stray = (phase_state[0,last-1] ne phase_state[1,last]) * (1 - gate_open[0,last-1]) * (1 - gate_open[1,last]) * enabled[0,last-1] * enabled[1,last]
+    let events = (mean(flips) + mean(stray))*last
+    if events < 0.5
+      let finished = 1
+      break
+    end
+    echo "latch check: $&events latch changes with nothing to drive them, with a $step step, run again"
+    delete all
+    reset
+    continue
   end
   let reached = time[last]
   if reached > 99.9u

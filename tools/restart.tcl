@@ -80,7 +80,7 @@ set guard_start [string first "  let finished = 0" $bench]
 set guard_end [string first "  if \$settled = 0\n    write stress.raw" $bench]
 if {$guard_start < 0 || $guard_end < 0} { fail "the regulation bench has no divider guard" }
 set guard [string range $bench $guard_start [expr {$guard_end - 1}]]
-foreach {old new} {"tran \$&step 22u 0 \$&step" "tran \$&step 115u 0 \$&step" "let t_end = 22u" "let t_end = 115u" "while mark < 99.5u" "while mark < 114.5u" "reached > 99.5u" "reached > 114.5u"} {
+foreach {old new} {"tran \$&step 22u 0 \$&step" "tran \$&step 115u 0 \$&step" "let t_end = 22u" "let t_end = 115u" "let run_end = 22u" "let run_end = 115u" "reached > 99.5u" "reached > 114.5u"} {
     if {[string first $old $guard] < 0} { fail "the regulation bench's run has changed ($old)" }
     set guard [string map [list $old $new] $guard]
 }
