@@ -9,22 +9,26 @@ Trip point across corners
 -------------------------
 
 Nominal trip point of the divider and comparator, slow ramp at 0.1 V/us, from
-``signoff sim signoff/alcove_lift.toml trip --corner CORNER --samples 0``.
+``signoff sim signoff/alcove_lift.toml trip --corner CORNER --samples 0``, schematic. The tap
+drives the test buffer (test low), and the strobe comes from the clockgen, whose clk pin the
+bench drives through 1 kOhm.
 
 ============  ==========  ===============
 Corner        trip_v (V)  trip_fast_v (V)
 ============  ==========  ===============
-tt            7.4689      7.3562
-ss_cold       7.4693      7.3585
-ss_hot        7.4692      7.3582
-ff_cold       7.4685      7.3551
-ff_hot        7.4685      7.3552
+tt            7.4689      7.3571
+ss_cold       7.4696      7.3599
+ss_hot        7.4694      7.3591
+ff_cold       7.4686      7.3559
+ff_hot        7.4686      7.3557
 ============  ==========  ===============
 
-The nominal spread is 0.8 mV, well inside the 0.1 V that the design review asked for. Note
+The nominal spread is 1.0 mV, well inside the 0.1 V that the design review asked for. Note
 that ngspice drops the temperature coefficient of res_xhigh_po, so the divider ratio does
 not move with temperature here. On the 0.8 V/us ramp the first trip comes about 0.11 V early,
-because the compensation leans towards a leading tap. The strobe every 250 ns quantises the
+because the compensation leans towards a leading tap. The fast figures sit 0.5 to 1.4 mV
+above those of the earlier bench, which had an ideal strobe and one small native nMOS on the
+tap. The tap still leads, so the compensation was kept. The strobe every 250 ns quantises the
 fast figure to 0.2 V of vout.
 
 Fast corner with test mode on
@@ -106,6 +110,34 @@ at tt.
 An earlier bench averaged from 1 us and read 1.4% above the long run at tt on the schematic
 (5.4926 against 5.4146 uA) and 0.9% at ss_hot, because the pump nodes settle with a time
 constant near 2 us. The failure note "Pump bench above its settled current" has the details.
+
+Supply current by block
+-----------------------
+
+Scratch copies of the regulation deck at tt, on the extracted pump, fed each block and each
+clockgen section from its own supply source and averaged the regulated window from 45 to 55 us
+of the earlier single cold run. The copies were not kept. Before is the clockgen with one-shot
+timers and phase keepers, after the clockgen with the poly-RC delay line and series phase
+resistors.
+
+=========================  ===========  ==========
+Share                      Before (uA)  After (uA)
+=========================  ===========  ==========
+clockgen timers            8.27         1.15
+clockgen strobe            0.42         0.58
+clockgen window                         0.24
+clockgen drivers           6.50         5.55
+clockgen predrivers        0.94         0.25
+rest of the clockgen       0.77         0.31
+pump input                 0.98         1.03
+comparator                 0.44         0.46
+total                      18.32        9.55
+=========================  ===========  ==========
+
+Before, the window was counted with the timers. About 3.7 uA of the drivers' share is the
+flying capacitors' own charge. The regulation bench's settled run, which regulates from the even
+share of the lift, reads idd_ua of 7.30 uA at tt on the current design, because fewer pump
+edges pass there than in the window of the earlier cold run.
 
 Block crossings
 ---------------
@@ -348,3 +380,71 @@ ss_cold    7.7                  8.0
 The 40 seeds at tt took 349 s of CPU before and 342 s after with two runs at once, 8.7 and 8.6
 s a seed. Readings on the same machine under other load ranged from 7.2 to 12.2 s a run. The
 tenfold copy takes about 55 s a run.
+The trip bench now takes its strobe from the clockgen, and its corners sit every 0.5 ns from
+3.5 to 14.5 ns after each clk edge and every 2 ns to 54.5 ns. Its tenfold copy (tran step 2 ns,
+corners every 0.05 ns and 0.2 ns over the same spans, run from a scratch configuration as
+above) read the same figures within 0.1 mV:
+
+================  ==========  ===============
+Run               trip_v (V)  trip_fast_v (V)
+================  ==========  ===============
+tt, bench         7.4689      7.3571
+tt, tenfold       7.4690      7.3571
+ss_cold, bench    7.4696      7.3599
+ss_cold, tenfold  7.4696      7.3598
+================  ==========  ===============
+
+Whole-circuit runs
+~~~~~~~~~~~~~~~~~~
+
+With a 20 ns maximum step the regulation bench held latch events that nothing drove (the
+failure note "Latches changed state in one step of the whole-circuit run"). The regulation
+bench, the discharge bench's re-enable run and the model's start-up run now keep every step at
+2 ns or below with a charge tolerance of 1 fC. The regulation and start-up runs also look for
+a resolved StrongARM that changes sides while strobe is steady, and for a change of phase with
+the toggle shut, and make the run again with the next step limit (1.3 ns) when they find one.
+tools/decisions.tcl then judges every run that is kept, and voids it on any event.
+
+The first runs with 2 ns and 1 fC read no event at the five corners at tt's supply and at 2.0 V.
+On the current design (the phase-line park switches in place) the settled run at ss_cold and
+2.0 V showed two StrongARM flips at 4.736 and 11.236 us, each about 1 ns before strobe_off's
+reader switched, with strobe at 2.0 V and the tap and reference sides resolved. The decision
+check voided that run. With the retry the same corner reran its settled run at 1.3 ns and
+passed the check, with 208 strobe pulses and 86 windows and no event.
+
+We ran the regulation bench with every step limit divided by ten (``step_scale=0.1`` in a
+copy of the deck that signoff wrote for ``signoff sim signoff/alcove_lift.toml regulation
+--corner CORNER --samples 0``, run by ngspice in its own folder and followed by the same
+post-processing). Both runs are on the extracted pump, before the latch check was added, so
+each made one attempt. The settled run at tt held 117,525 points against 24,800.
+
+==================  ==========  ===========  ==========  ===========
+Figure              tt, bench   tt, tenfold  ss_cold,    ss_cold,
+                                             bench       tenfold
+==================  ==========  ===========  ==========  ===========
+startup_us          21.009      21.010       33.556      33.553
+vout_min_v          7.4103      7.4098       7.4292      7.4243
+vout_max_v          7.6043      7.6043       7.5771      7.5770
+vout_avg_v          7.5402      7.5402       7.5258      7.5257
+idd_ua              7.302       7.326        6.566       6.591
+discharge_us        0.2285      0.2284       0.3037      0.3042
+settled_step_v      0.13033     0.13032      0.10016     0.10015
+settle_change_pct   1.705       1.705        0.947       0.949
+stress_pct          77.1        77.1         76.8        76.8
+junction_forward_v  1.036       1.037        1.102       1.103
+well_forward_v      0.410       0.410        0.535       0.545
+lowest_node_v       -0.187      -0.186       -0.156      -0.154
+decision events     none        none         none        none
+==================  ==========  ===========  ==========  ===========
+
+Every figure agrees within 5 mV or 1% but one. At ss_cold well_forward_v read 0.545 V on the
+tenfold step against 0.535 V, 10 mV apart. It is the peak of a transient of about 200 ns after
+enable (stage 2), and it misses its 0.3 V row on both steps (signoff/pending). vout_min_v at
+ss_cold differs by 4.9 mV. The tenfold run at tt took about 13 minutes of CPU, read from the
+process table shortly before it ended.
+
+Step control in the whole-circuit runs was chosen from scratch runs at tt and 2.0 V on an
+earlier clockgen. Against 70.3k points for 2 ns and 1 fC, a global 1 ns step took 74.7k points
+(6% more) and 2 ns with breakpoints every 0.5 ns across the strobe's end 85.2k (21% more), with
+the same figures. 2 ns with the default charge tolerance left six StrongARM flips, and 1 fC at
+5 or 20 ns left 13 and 15.
