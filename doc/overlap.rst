@@ -15,25 +15,24 @@ block on the schematic and vout held at 8.0 V. The sweep curve comes from the re
 Bench clocks
 ------------
 
-Each phase is a ramp source behind a plain 35 ohm resistor, which stands for the driver's
-channel, and the kit's res_high_po of the clockgen's own series resistor (w 16, l 7.5). The
-clockgen's keepers are left out, because they tie the two lines together and would set their own
-crossing. The values come from the clockgen's drivers on the schematic, driving the extracted
-pump in the pump bench, with 0.05 ns steps and a probe source in series with each driver
-resistor:
+Each phase is a ramp source behind a plain 110 ohm resistor, which stands for the driver's
+channel, and the kit's res_high_po of the clockgen's own series resistor (w 8, l 9.6). The
+values come from the clockgen's drivers on the schematic, driving the extracted pump in the
+pump bench, with 0.05 ns steps and a probe source in series with each series resistor:
 
-==========  ======================  ========================  ===============
-Corner      Driver node, 10-90%     Driver on-resistance      Series resistor
-==========  ======================  ========================  ===============
-tt          0.41 ns up, 0.34 down   37 ohm pMOS, 32 ohm nMOS  178 ohm
-ss_cold     0.55 ns up, 0.47 down   56 ohm pMOS, 42 ohm nMOS  197 ohm
-ff_hot      0.39 ns up, 0.32 down   32 ohm pMOS, 30 ohm nMOS  157 ohm
-==========  ======================  ========================  ===============
+==========  ========================  ==========================  ===============
+Corner      Driver node, 10-90%       Driver resistance           Series resistor
+==========  ========================  ==========================  ===============
+tt          0.52 ns up, 0.47 down     116 ohm pMOS, 102 ohm nMOS  439 ohm
+ss_cold     0.63 to 0.78 ns           109 to 159 ohm
+ff_hot      0.44 to 0.45 ns           100 to 101 ohm
+==========  ========================  ==========================  ===============
 
-The bench takes the tt values at every corner: a 0.5 ns ramp from rail to rail for both edges
-and 35 ohm. A plain deck cannot follow process and temperature, but the series resistor is the
-kit's and follows the resistor corner. Into the pump the phases move most of their swing in
-about 0.5 ns and then settle with a tail of a few ns.
+The driver resistance was read once the driver's own edge was over, while it carried 0.2 to
+1.3 mA into the pump. The bench takes the tt values at every corner: a 0.6 ns ramp from rail to
+rail for both edges and 110 ohm. A plain deck cannot follow process and temperature, but the
+series resistor is the kit's and follows the resistor corner. The clockgen has no keepers
+since it drives its lines through the series resistors, so none is left out here.
 
 The offset is the time between the mid-supply points of one phase rising and the other falling,
 positive for overlap. Each edge moves by half of it. The crossing run has an offset of 0. The
@@ -64,15 +63,15 @@ ff_hot     6.4412           6.4282                  0.204      27
 
 The stretch row asks for at least 5%, and it is missed at every corner. The reference reports
 12% higher output voltage over non-overlapping clocks, measured on a 46-stage pump with 5 V
-clocks of 5 ns edges (sections IV-A and IV-F). Our pump has six stages and 0.5 ns edges, and
+clocks of 5 ns edges (sections IV-A and IV-F). Our pump has six stages and 0.6 ns driver edges, and
 at 8.0 V it already delivers about 99% of its ideal charge per edge on the schematic ("Recorded
-runs", Settled pump current). Even a 5 ns gap costs it only 0.27% at tt
+runs", Settled pump current). Even a 5 ns gap costs it only 0.32% at tt
 (below), so no choice of non-overlap within the sweep would reach 5%.
 
-At tt we reran the bench with the maximum step halved (``tran 0.5n``) in a scratch copy. The
-crossing current moved from 5.5297 to 5.5294 uA (-0.006%) and the non-overlapping one from
-5.5252 to 5.5245 uA (-0.013%), against the 0.5% allowed. gain_pct read 0.089 in place of 0.083.
-The halved run took 44 s of CPU.
+On the earlier bench clocks (0.5 ns ramps, 35 ohm and a 178 ohm series resistor) we reran the
+bench at tt with the maximum step halved (``tran 0.5n``) in a scratch copy. The crossing current
+moved by -0.006% and the non-overlapping one by -0.013%, against the 0.5% allowed, and gain_pct
+read 0.089 in place of 0.083. This check was not repeated on the current bench clocks.
 
 Overlap sweep
 -------------
@@ -83,19 +82,19 @@ at seven offsets in one ngspice run, with the same settling and average, then fi
 then runs the model from -5 to 5 ns in 0.5 ns steps with the output held at 8.0 V
 (benches/overlap_tb.sv, 400 settling periods and 200 averaged). The model's two halves of the
 average must agree within 0.01%, or the run fails. Signoff runs the same bench for the
-sweep_peak row. The whole target took 98 s of CPU, of which about 85 s is the transistor run and
-10 s the 21 model runs.
+sweep_peak row. On the earlier bench clocks the whole target took 98 s of CPU, of which about
+85 s was the transistor run and 10 s the 21 model runs.
 
 ===========  ==================  ==============
 Offset (ns)  Extracted (uA)      Model (uA)
 ===========  ==================  ==============
--5           5.5147              5.5189
--2.5         5.5170              5.5278
--1           5.5216              5.5332
-0            5.5297              5.5368
-1            5.5121              5.5301
-2.5          5.5052              5.5200
-5            5.5024              5.5033
+-5           5.4965              5.5112
+-2.5         5.4974              5.5224
+-1           5.5006              5.5291
+0            5.5142              5.5336
+1            5.4887              5.5254
+2.5          5.4835              5.5131
+5            5.4817              5.4926
 ===========  ==================  ==============
 
 The model's loss terms are charge per stage and per edge for each ns of offset. One stage's
@@ -106,15 +105,15 @@ point is fitted through zero on each side by least squares and divided by the ed
 ==================  =============
 Term                Fitted value
 ==================  =============
-edge_loss_overlap   1.673 fC/ns
-edge_loss_gap       0.892 fC/ns
+edge_loss_overlap   2.052 fC/ns
+edge_loss_gap       1.120 fC/ns
 ==================  =============
 
 The model's sweep peaks at 0 ns, the crossing point, so sweep_peak (within 1 ns) is met. The
 transistor points peak there too. Note that the transistor loss is not linear in the offset. Most
-of it appears within the first ns (64% of the 5 ns loss on the overlap side and 55% on the gap
-side), so the linear model reads up to 0.018 uA high near the crossing and close at 5 ns. The
-model's current at the crossing sits 0.13% above the extracted pump's, because its pump
+of it appears within the first ns (78% of the 5 ns loss on the overlap side and 77% on the gap
+side), so the linear model reads up to 0.037 uA high near the crossing and close at 5 ns. The
+model's current at the crossing sits 0.35% above the extracted pump's, because its pump
 parameters come from the clock generator's own run.
 
 .. image:: plots/overlap_sweep.png
@@ -127,4 +126,4 @@ What was not run
 
 - The sweep at any corner other than tt, since its row is at tt alone.
 - The time-step check at corners other than tt.
-- The bench clocks with the keepers of the clock generator, or with corner-dependent edges.
+- The bench clocks with corner-dependent edges.

@@ -59,28 +59,32 @@ Restart
 -------
 
 From ``tclsh tools/restart.tcl``: the regulation deck at tt with en high at 1 us, a 1.5 us
-disable at 40 us and a warm re-enable, a 20 us disable from 70 to 90 us, and a cold restart, on
-the schematic, with the bench clock running throughout. The run took 692 s of CPU.
+disable at 40 us and a warm re-enable, a 20 us disable from 70 to 90 us, and a cold restart, with
+the bench clock running throughout. The tool takes its cells as signoff writes them for the pump
+and buffer benches, so the pump is the extracted array. The deck runs with the regulation bench's
+step control and latch check.
 
 =================================  =========
 Figure                             Value
 =================================  =========
-first start-up                     23.52 us
-start-up after the 1.5 us disable  22.53 us
-vout just before the restart       2.8 uV
-highest pump node at the restart   25 uV
-second start-up                    22.77 us
-change                             -3.2%
-well_forward_v, whole run          0.16 mV
-stress_pct, whole run              80.5% (a stage 6 MIM, 4.02 V)
+first start-up                     21.01 us
+start-up after the 1.5 us disable  19.78 us
+vout just before the restart       2.9 uV
+highest pump node at the restart   26 uV
+second start-up                    20.02 us
+change                             -4.7%
+junction_forward_v, whole run      1.036 V
+well_forward_v, whole run          0.410 V
+lowest_node_v, whole run           -0.187 V
+stress_pct, whole run              76.4% (a stage 6 MIM, 3.82 V)
 =================================  =========
 
-The warm re-enable after 1.5 us, moved here from the regulation bench, keeps every p-well below
-its deep n-well and every device within its rating. The second start-up is still 3.2% faster
-than the first, against the 2% that the design review asks for (3.4% before the input clamps
-and the new discharge switches). vout, v1 to v5 and the stage wells are empty at the restart,
-so the charge that remains sits on the flying capacitors, whose nodes the discharge block does
-not reach. This is a listed miss in signoff/pending.
+The second start-up is 4.7% faster than the first, against the 2% that the design review asks
+for (3.2% on the earlier clockgen, which parked phi2 high). vout, v1 to v5 and the stage wells
+are empty at the restart, so the charge that remains sits on the flying capacitors, whose
+nodes the discharge block does not reach. This is a listed miss in signoff/pending. The junction
+and well figures are those of the first start-up from an empty pump (signoff/pending). The warm
+re-enable now also runs in CI, on the discharge bench at every corner.
 
 Settled pump current
 --------------------
