@@ -76,9 +76,10 @@ Each cell gives junction_forward_v, well_forward_v and lowest_node_v in volts. S
 | 11. 10 with no xv1 and 4 um nMOS | 1.10 (stages 2 to 6 0.87), 0.04, -0.11 | 1.15 (stages 2 to 6 0.77), 0.00, -0.16 | 1.20 (stages 2 to 6 1.04), 0.05, -0.13 | 1.05 (stages 2 to 6 0.99), 0.12, -0.04 |
 | 12. 11 with the stage 1 capacitors of 9 | 0.83 (stage 1 0.64), 0.17, -0.10 | 0.75 (stage 1 0.63), 0.06, -0.22 | 0.91 (stage 1 0.67), 0.20, -0.11 | 0.93 (stage 1 0.64), 0.23, -0.02 |
 | 13. 12 with no clamps and 4 um well switches | 0.61 (stages 2 to 6 0.54), 0.03, -0.31 | 0.62, 0.06, -0.54 | 0.65 (stages 2 to 6 0.60), 0.12, -0.35 | 0.80 (stage 1 0.60), 0.67, -0.02 |
+| 14. 13 with a soft start and 2 pF from v1 to vss | 0.51, 0.02, -0.08 | 0.55, 0.04, -0.17 | 0.53, 0.01, -0.04 | 0.47, 0.01, -0.03 |
 
-At ss_hot, the same run read 0.96, 0.07 and -0.18 for the unchanged pump and 0.57, 0.04 and
--0.41 for attempt 13.
+At ss_hot, the same run read 0.96, 0.07 and -0.18 for the unchanged pump, 0.57, 0.04 and -0.41
+for attempt 13 and 0.49, 0.02 and -0.08 for attempt 14.
 
 - Attempts 2 to 4 test the clamps. Without xv1, stage 1 no longer stays forward-biased (13 ns
   above 0.5 V against 760 ns), but the first-edge peak stays, and the stage 2 p-well rises
@@ -122,6 +123,28 @@ At ss_hot, the same run read 0.96, 0.07 and -0.18 for the unchanged pump and 0.5
 - Attempt 13 with 1 kOhm or 3 kOhm in series with stage 1's phase connections took stage 1 to
   0.56 V and 0.52 V at tt (0.47 V at ff_hot), but lowest_node_v fell to -0.42 V and -0.48 V at
   tt, and at ff_hot stages 2 to 6 rose to 0.94 V.
+- Attempt 14 stands for a clock generator change that this note did not make. The soft start is
+  a resistor of 3 kOhm in series with each phase input of the pump for the first 4 us of the run
+  and 1 ohm after it, so that every edge before 4 us rises slowly. The soft start alone on attempt
+  13 read 0.50, 0.02 and -0.27 at tt, but at ss_cold v1 sagged to -0.34 V at 5.8 us (stage 1
+  can't keep up with stage 2) and at ff_hot stage 2 stalled as in attempt 13 (0.71, 0.65,
+  -0.03). The 2 pF on v1 slows v1 enough to remove both. In the 6 us run what is left is stage 1
+  at the first edge, 0.01 to 0.05 V over the row at tt, ss_cold and ff_cold. At ss_cold, 2 pF
+  kick capacitors gave 0.52 V, a 5 kOhm soft start 0.53 V and stage 1 well switches of 16 um
+  0.53 V.
+- Attempt 14 on the full regulation bench:
+
+  | Corner | junction_forward_v | well_forward_v | lowest_node_v | startup_us | idd_ua |
+  |---|---|---|---|---|---|
+  | tt | 0.758 | 0.061 | -0.598 | 21.0 | 7.68 |
+  | ss_cold | 0.682 | 0.044 | -0.483 | 35.8 | 6.90 |
+  | ff_hot | 0.711 | 0.354 | -0.662 | 15.3 | 9.73 |
+
+  Start-up from enable is clean apart from stage 1 at the first edge (0.51 V at tt, 0.55 V at
+  ss_cold). The worst figures all come at the disable. The stage 1 capacitors pull the parked
+  phases to -0.48 to -0.66 V, and stage 1's n+ nodes fall 0.68 to 0.76 V below vdd (0.81 V
+  at tt unchanged), with well1 0.35 V below vdd at ff_hot. Between the first trip and the
+  disable at ff_hot, stage 1 read 0.53 V on its p+ side.
 
 On the discharge bench at tt the unchanged pump read 1.041 V, 0.056 V and -0.303 V (phi1), the
 pump nMOS of 4 um 1.059 V, 0.061 V and -0.332 V, and attempt 11 1.007 V, 0.066 V and -0.334 V.
@@ -129,15 +152,17 @@ pump nMOS of 4 um 1.059 V, 0.061 V and -0.332 V, and attempt 11 1.007 V, 0.066 V
 ## What stays open
 
 No attempt meets the rows, so the pump is unchanged and the rows junction_forward, well_forward,
-lowest_node and their discharge-bench counterparts stay open. A fix needs all of the following:
+lowest_node and their discharge-bench counterparts stay open. Attempt 14 holds every measure that
+helped and still misses, in two places:
 
-- a first edge after enable that does not lift one branch alone from the parked state, because
-  sizing inside the pump cannot bring stage 1 below about 0.6 V
-- the wells of stages 2 to 6 precharged toward vdd while en is low, which needs a vdd line and a
-  substrate nMOS beside each stage in the drawn array
-- input clamps that don't tie the well to the stage input during start-up, together with a
-  stage 2 that can still refill when v1 rises above both of its flying nodes (ff_hot)
-- pump nMOS of about 4 um, or slower edges, for the n+ side
+- stage 1 at the first edge, 0.51 to 0.55 V with the soft start, because sizing inside the pump
+  can't take it below about 0.6 V
+- the disable, where the stage 1 capacitors pull the parked phases below ground
+
+Attempt 14 also needs parts that the drawn array does not have: a soft start of the phases after
+enable in the clock generator, a vdd line and a substrate nMOS beside each of stages 2 to 6,
+stage 1 capacitors to both phases, 2 pF on v1, and 4 um pump nMOS and well switches in place of
+the input clamps. Its pump current was not measured.
 
 The extracted pump, the discharge bench at corners other than tt and the pump current at corners
 other than tt were not run.
