@@ -23,7 +23,8 @@ this note.
 
 ## Cause
 
-We found three mechanisms. The first sets the peak and the other two set the duration.
+We found three mechanisms. The first sets the 1 V peak, and the other two keep junctions
+forward-biased through the start-up.
 
 - First edge. While en is low both phases are parked low, so each stage's two flying nodes, its
   well and its input sit at one level (vdd in stage 1, ground above it). The first edge raises
@@ -162,7 +163,9 @@ helped and still misses, in two places:
 Attempt 14 also needs parts that the drawn array does not have: a soft start of the phases after
 enable in the clock generator, a vdd line and a substrate nMOS beside each of stages 2 to 6,
 stage 1 capacitors to both phases, 2 pF on v1, and 4 um pump nMOS and well switches in place of
-the input clamps. Its pump current was not measured.
+the input clamps. Without the soft start, which only acts in the first microseconds, it delivers
+on the pump bench into 8.0 V 5.359 uA at tt, 3.750 uA at ss_cold and 6.198 uA at ff_hot, 1.1 to
+1.6% below the unchanged pump (5.428, 3.813 and 6.264 uA).
 
-The extracted pump, the discharge bench at corners other than tt and the pump current at corners
-other than tt were not run.
+The extracted pump, ff_cold and ss_hot on the full regulation bench, and the discharge bench at
+corners other than tt were not run.
