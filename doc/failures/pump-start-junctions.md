@@ -158,7 +158,9 @@ helped and still misses, in two places:
 
 - stage 1 at the first edge, 0.51 to 0.55 V with the soft start, because sizing inside the pump
   can't take it below about 0.6 V
-- the disable, where the stage 1 capacitors pull the parked phases below ground
+- the disable, where the stage 1 capacitors pull the parked phases below ground (the runs of
+  this note were made before the clockgen's switches that hold both phase lines at vss while en
+  is low, and attempt 14 was not run again with them)
 
 Attempt 14 also needs parts that the drawn array does not have: a soft start of the phases after
 enable in the clock generator, a vdd line and a substrate nMOS beside each of stages 2 to 6,
