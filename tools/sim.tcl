@@ -151,7 +151,6 @@ set labels {
     settle_change_pct  {change of that step over the settled run} %
     idd_ua             {supply current, settled} uA
     discharge_us       {discharge to 0.5 V} us
-    residual_v         {highest pump node 20 us after disable} V
     stress_pct         {highest device voltage against its rating} %
     junction_forward_v {largest junction forward bias} V
     well_forward_v     {largest p-well to deep n-well forward bias} V
