@@ -58,7 +58,7 @@ The conditions are the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
 and 85 C, resistors and capacitors high), and ff_cold and ff_hot (2.0 V, -40 and 85 C, low). The
 load is 10 pF in parallel with 2 nA, the clock 2 MHz and vref 1.2 V through 10 kOhm. Minimum
 and maximum are taken over the corners, and typical is tt. Unless the Source column says
-otherwise, a figure comes from the second clean-clone CI run of ``signoff run`` recorded in
+otherwise, a figure comes from the latest clean-clone CI run of ``signoff run`` recorded in
 doc/runs.rst (Bench run times), on the extracted pump with the other blocks on the schematic. Mismatch
 figures come from fixed seeds at tt, or at each corner where the row asks for it.
 
@@ -74,72 +74,72 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - Limit
      - Source
    * - Regulated output, mean
-     - 7.487
-     - 7.506
-     - 7.527
+     - 7.524
+     - 7.540
+     - 7.557
      - V
      - 6.9 to 8.1
      - regulation bench
    * - Regulated output, lowest, ripple included
-     - 7.402
-     - 7.409
+     - 7.406
+     - 7.410
      -
      - V
      - at least 6.9
      - regulation bench
    * - Regulated output, highest, first trip included
      -
-     - 7.570
-     - 7.662
+     - 7.604
+     - 7.637
      - V
      - at most 8.1
      - regulation bench
    * - Trip point, vout-referred, nominal
      - 7.419
-     - 7.468
-     - 7.519
+     - 7.469
+     - 7.569
      - V
      -
      - trip bench, 40 seeds at tt (schematic)
    * - Trip point sigma, comparator and divider mismatch
      -
-     - 0.031
+     - 0.039
      -
      - V
      - at most 0.2
      - trip bench, 40 seeds at tt (schematic)
    * - Start-up, en to vout at 7.0 V
-     - 17.8
-     - 23.5
-     - 35.5
+     - 16.7
+     - 21.0
+     - 33.6
      - us
      - at most 80
      - regulation bench
    * - Pump current into 8.0 V, beyond the divider
-     - 3.77
-     - 5.55
-     - 6.47
+     - 3.85
+     - 5.53
+     - 6.45
      - uA
      - at least 1
      - pump bench
    * - Pump current into 2.5 V, beyond the divider
-     - 4.10
-     - 7.07
-     - 9.21
+     - 4.18
+     - 6.66
+     - 9.05
      - uA
      -
      - pump bench
    * - Supply current, regulated, test mode off
-     - 17.1
-     - 19.7
-     - 31.8
+     - 6.57
+     - 7.30
+     - 9.31
      - uA
      - at most 40 (tt)
      - regulation bench
    * - Discharge, disable to vout below 0.5 V
      - 0.15
      - 0.23
-     - 0.35
+     - 0.36
      - us
      - at most 20
      - regulation bench
@@ -149,32 +149,53 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - 0.058
      - mV
      - at most 500
-     - regulation bench
+     - discharge bench
    * - Device voltage against kit rating, 2.0 V
-     - 82.1
-     - 83.0
-     - 84.3
+     - 77.6
+     - 77.9
+     - 78.2
      - %
      - at most 100
-     - regulation bench at 2.0 V (a stage 6 MIM)
+     - regulation bench at 2.0 V (a stage 6 bulk MIM)
    * - p-well above its own deep n-well, whole run
      -
-     - 6.1
-     - 27.5
+     - 410
+     - 545
      - mV
-     - at most 300
+     - at most 300 (open)
      - regulation bench
+   * - Junction forward bias, whole run
+     -
+     - 1.036
+     - 1.137
+     - V
+     - at most 0.5 (open)
+     - regulation bench (start-up from an empty pump)
+   * - Lowest pump or discharge node, whole run
+     - -0.491
+     - -0.187
+     -
+     - V
+     - at least -0.3 (open)
+     - regulation bench (start-up from an empty pump)
+   * - Output step per pump edge, settled
+     - 0.100
+     - 0.130
+     - 0.157
+     - V
+     -
+     - regulation bench, settled run
    * - Crossing point, phi1 rising and phi2 falling
-     - 0.491
-     - 0.515
-     - 0.546
+     - 0.539
+     - 0.558
+     - 0.597
      - vdd
      - 0.3 to 0.7
      - crossing bench
    * - Crossing point, 200 seeds at 1.6 V, -40 and 85 C
-     - 0.506
+     - 0.435
      -
-     - 0.550
+     - 0.613
      - vdd
      - 0.3 to 0.7
      - crossing bench, both crossings
@@ -201,15 +222,15 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - buffer_startup bench (schematic)
    * - Start-up to 7.0 V, real-number model
      - 17.5
-     - 23.3
-     - 36.5
+     - 23.0
+     - 35.3
      - us
      - at most 80
      - model bench (model)
    * - Model start-up against the transistors
-     - 0.03
-     - 1.09
-     - 2.73
+     - 4.54
+     - 9.52
+     - 9.85
      - %
      - at most 10
      - model bench (model and extracted pump)
@@ -222,13 +243,13 @@ figures come from fixed seeds at tt, or at each corner where the row asks for it
      - model bench, trip run (schematic)
    * - Pump current gain, crossing over non-overlapping clocks
      - 0.03
-     - 0.08
-     - 0.22
+     - 0.16
+     - 0.32
      - %
      - at least 5 (stretch)
      - overlap bench
 
-The supply current is highest at ff_hot (31.8 uA). Its row holds at tt alone, as the
+The supply current is highest at ff_hot (9.31 uA). Its row holds at tt alone, as the
 specification sets it. The crossing-clock gain over non-overlapping clocks, a stretch row, is not met (below).
 
 Operation
@@ -240,8 +261,14 @@ Enable and start-up
 en high releases the clock gate. Every clk edge then moves one phase edge into the pump, and
 each Favrat stage lifts its node by up to one vdd. From an empty output the pump is limited by
 charge, not by its output resistance, because a stage's switches cut off once its step falls
-below the pMOS threshold. Start-up to 7.0 V takes 23.5 us at tt and 35.5 us at ss_cold, with
-about 163 pC passing through the first stage at tt (doc/model.rst).
+below the pMOS threshold. Start-up to 7.0 V takes 21.0 us at tt and 33.6 us at ss_cold.
+
+While en is low the clockgen parks both phases low and holds both phase lines at vss, so every
+flying capacitor starts empty. The first edge after enable raises phi1 alone, and every later
+edge is a crossing of both phases. During this start-up from an empty pump the flying-node
+junctions are forward-biased by up to about 1.1 V at the first edge, and the stage 2 p-well
+rises above its deep n-well by up to 0.55 V for a few hundred ns. Both are open items (below).
+Once regulated, the largest forward bias is about 0.5 V (ff_hot).
 
 The comparator's SR latch is cleared while en is low, so trip reads 0 at every enable and its
 first rise marks the end of start-up.
@@ -253,16 +280,19 @@ The divider taps vout at 4/25, so the trip sits at 7.47 V with vref at 1.2 V. Th
 strobes late in every half period of clk, when the last charge packet has settled on the tap,
 and its decision gates the next phase edge. The loop is bang-bang. Each enabled edge adds one
 packet to vout, and the 2 nA load and the divider's 0.6 uA take it away between packets, so vout
-stays within 7.40 to 7.66 V at every corner, ripple and the first trip's overshoot included.
+stays within 7.40 to 7.64 V at every corner, ripple and the first trip's overshoot included. In
+the settled state vout moves by 0.10 V (ss_cold) to 0.16 V (ff_cold) a packet, and by up to
+0.19 V at 2.0 V.
 
 Disable
 ~~~~~~~
 
 en low stops the phases and turns on the discharge switches, one on vout and one on each pump
 node v1 to v5, sized so that every node falls at about the same rate. vout falls below 0.5 V
-within 0.35 us, and 20 us later no pump node is above 0.06 mV. A second enable after that
+within 0.37 us, and 20 us later no pump node is above 0.06 mV. A second enable after that
 starts from an empty pump. The flying capacitors keep a little charge, which makes the second
-start-up 3.2% faster than the first at tt (doc/runs.rst, Restart).
+start-up 4.7% faster than the first at tt (doc/runs.rst, Restart). A re-enable after a 1.5 us
+disable stays within every device rating at 2.0 V.
 
 Test mode
 ~~~~~~~~~
@@ -281,7 +311,7 @@ The sequencer (rtl/selftest.sv, doc/selftest.rst) counts clk cycles from the ris
 first rise of trip, after trip has read 0, and compares the count with two 10-bit bounds set on
 pins. It sets done, and pass when the count lies within the bounds. With no trip within 1023
 cycles (511.5 us) it sets done and timeout. At 2 MHz one count is 500 ns, so the start-up range
-above, 17.8 to 35.5 us, reads as counts of about 36 to 72. A tester would set bounds with margin
+above, 16.7 to 33.6 us, reads as counts of about 34 to 68. A tester would set bounds with margin
 beyond that range, for example 30 to 90. On the real-number model at tt the count is 54.
 
 The sequencer takes 22 flip-flops and 1881 um2 of sky130hd cells. Through the kit's stock
@@ -298,8 +328,8 @@ CI run, drawn by ``make datasheet-plots RUNS=...`` (tools/plots.tcl). The overla
 
 .. image:: plots/vout_corners.png
 
-vout over the regulation bench at the five corners: start-up from en at 1 us, regulation, and
-the disable at 55 us. Extracted pump.
+vout over the regulation bench's cold run at the five corners: start-up from en at 1 us, the
+first trip, and the disable 4 us after it. Extracted pump.
 
 .. image:: plots/pump_current.png
 
@@ -323,7 +353,7 @@ Schematic.
 
 Pump current into 8.0 V against the phases' edge offset, from 5 ns of gap to 5 ns of overlap, at
 tt. The curve is the real-number model with its two fitted loss terms, and the points are the
-extracted pump driven by bench clocks of 0.5 ns edges.
+extracted pump driven by bench clocks of 0.6 ns edges.
 
 .. image:: plots/pump_layout.png
 
@@ -334,17 +364,17 @@ Limits still open
 
 signoff/pending lists every open item with its best figure. At the time of writing:
 
+- Start-up from an empty pump, and the warm re-enable, forward-bias the flying-node junctions by
+  0.92 to 1.14 V against the project's 0.5 V, and the stage 2 p-well over its deep n-well by up
+  to 0.55 V against 0.3 V. At ff_hot a stage 2 flying node falls to -0.49 V during start-up,
+  against -0.3 V. Fourteen attempts inside the pump are recorded in
+  doc/failures/pump-start-junctions.md.
 - The stretch row on crossing clocks is missed. Crossing clocks raise the extracted pump's
-  current into 8.0 V by 0.03 to 0.22% over non-overlapping clocks with the same 0.5 ns edges,
+  current into 8.0 V by 0.03 to 0.32% over non-overlapping clocks with the same edges,
   against 5% (doc/overlap.rst). The other stretch row is met: the model's overlap sweep peaks at
   the crossing point.
-- A second start-up 20 us after a disable is 3.2% faster than the first at tt, against the 2%
+- A second start-up 20 us after a disable is 4.7% faster than the first at tt, against the 2%
   of the design review, because the flying capacitors keep a little charge.
-- The pump bench at tt reads 1.4% above a run ten times longer (1% asked), and the long run has
-  not been made on the extracted pump.
-- The deep n-well junctions have no device in the schematic or in the extraction, so the
-  stress figure does not judge them against their 10.5 V rating. The last reading with the
-  diodes in place was 8.19 V of reverse bias at 2.0 V.
 - Magic's extraction adds about 46 fF of met4 over met3 in parallel with each 1 pF MIM, and the
   extracted pump current reads about 5% above a scratch copy without them. Whether the kit's
   MIM value already holds that coupling has not been checked.

@@ -32,8 +32,8 @@ by the overlap loss times the overlap in ns, or the gap loss times the gap, and 
 zero. Both losses are zero by default, so the defaults describe the crossing clocks as built.
 
 Between edges the divider (R_div) and the 2 nA load discharge vout. At each clk edge the
-comparator strobes 25 ns later and compares vout with the threshold scaled by vref / 1.2 V. Its
-latch holds the decision, and the phase edge 65 ns after the clk edge moves only while the
+comparator strobes 4.9 ns later and compares vout with the threshold scaled by vref / 1.2 V. Its
+latch holds the decision, and the phase edge 61.8 ns after the clk edge moves only while the
 latch is clear. The latch is cleared while en is low. With en low, vout and v1 to v5 decay with
 a 55 ns time constant, which gives the discharge bench's 0.153 us from 8.1 V to 0.5 V at tt.
 In test mode atest is the tap, ratio times vout, and 0 V otherwise.
@@ -56,8 +56,8 @@ threshold          vout-referred trip point with vref at 1.2 V                  
 divider_res        divider resistance (ohm)                                      pump run, 8.5 V held
 divider_ratio      tap over vout                                                 pump run, 8.5 V held
 discharge_tau      discharge time constant (ns)                                  discharge bench at tt
-strobe_delay       clk edge to strobe (ns)                                       clock generator, 25 ns
-edge_delay         clk edge to phase edge (ns)                                   clock generator, 65 ns
+strobe_delay       clk edge to strobe (ns)                                       pump bench at tt, 4.9 ns
+edge_delay         clk edge to phase crossing (ns)                               pump bench at tt, 61.8 ns
 load_cap           load capacitance, 10 pF                                       bench load
 load_current       load current, 2 nA                                            bench load
 hold_v             held output (V)                                               set by a bench
@@ -109,49 +109,45 @@ stopped during its clean pass over every row, which repeats the whole specificat
 Results
 -------
 
-From ``signoff sim signoff/alcove_lift.toml model --corner CORNER --samples 0`` on the
-committed bench, pump extracted and the other blocks on the schematic. CPU is the user time of
-the whole command from ``/usr/bin/time``, with the bench's two ngspice runs at once.
+From the model runs of the latest clean-clone CI run (doc/runs.rst), pump extracted and the
+other blocks on the schematic. Time is that of each run's folder, with every core busy.
 
 ========  ================  ======================  =====  ========
-Corner    Model start-up    Transistor start-up     Error  CPU (s)
+Corner    Model start-up    Transistor start-up     Error  Time (s)
 ========  ================  ======================  =====  ========
-tt        23.26 us          23.30 us                0.15%  189
-ss_cold   36.51 us          34.80 us                4.93%  235
-ss_hot    28.26 us          28.04 us                0.78%  187
-ff_cold   20.76 us          20.76 us                0.03%  180
-ff_hot    17.51 us          18.02 us                2.81%  177
+tt        23.01 us          21.01 us                9.52%  235
+ss_cold   35.26 us          33.56 us                5.07%  329
+ss_hot    27.51 us          25.04 us                9.85%  260
+ff_cold   20.51 us          19.01 us                7.89%  233
+ff_hot    17.51 us          16.75 us                4.54%  192
 ========  ================  ======================  =====  ========
 
 =======  ========  ======  =========  =======  =========  =============  ============  =======
 Corner   R (kOhm)  g       Qmax (pC)  Cn (pF)  Cout (pF)  Threshold (V)  R_div (MOhm)  Ratio
 =======  ========  ======  =========  =======  =========  =============  ============  =======
-tt       115.54    0.9696  1.8272     4.676    2.787      7.4561         12.694        0.16019
-ss_cold  109.12    0.9830  1.2707     5.258    3.134      7.4312         14.591        0.16016
-ss_hot   104.44    0.9750  1.6731     5.258    3.134      7.4312         14.600        0.16017
-ff_cold  129.71    0.9663  1.8601     4.126    2.460      7.4560         10.785        0.16024
-ff_hot   127.36    0.9576  2.2723     4.126    2.460      7.4560         10.789        0.16024
+tt       115.54    0.9683  1.8690     4.676    2.787      7.4561         12.689        0.16019
+ss_cold  106.98    0.9777  1.3182     5.258    3.134      7.4312         14.597        0.16013
+ss_hot   102.61    0.9699  1.7291     5.258    3.134      7.4312         14.595        0.16015
+ff_cold  127.57    0.9581  1.8925     4.126    2.460      7.4560         10.787        0.16023
+ff_hot   126.33    0.9533  2.2832     4.126    2.460      7.4560         10.788        0.16025
 =======  ========  ======  =========  =======  =========  =============  ============  =======
 
-These runs were made before the phase-line wire estimate was cut to the route from the drivers
-to the drawn array (115 fF to 15 fF a line). In the clean-clone CI run on the current design the
-parameters moved by under 0.3% and the transistor start-up read 23.52, 35.54, 28.05, 20.76 and
-17.79 us (tt, ss_cold, ss_hot, ff_cold, ff_hot), the regulation bench's own figures to 0.3 ns.
-The model's start-up did not move, so the errors read 1.09, 2.73, 0.77, 0.03 and 1.57%, and the
-bench took 142 to 191 s a corner by its folders' times, with every core busy.
+The model is late at every corner, by 4.5 to 9.8%, against the 10% of model_agreement. On the
+earlier clockgen (one-shot timers, phi2 parked high while en was low, 4 um pump pMOS) the same
+bench read 0.03 to 2.73%. The transistors now start 1.0 to 3.0 us sooner, with the harder
+phase drivers, the start from parked phases and the wider pump pMOS, while the fitted
+parameters moved by 3.7% at most (Qmax at ss_cold). The model's start-up is set mostly
+by its packet limit, which comes from a settled and an empty-chain pump run and does not see the
+start from parked phases. The margin at ss_hot is 0.15 points, and refitting the packet limit is
+open.
 
-The whole trajectory agrees, not only the 7.0 V point. At tt the model, at its default
-parameters, passes 2, 4, 6 and 7 V at 4.01, 10.01, 18.51 and 23.26 us after enable
-(model/startup_tb.sv with +target), and the transistors in the second CI run's regulation bench
-at 4.02, 10.52, 18.53 and 23.52 us, within 5% at 4 V and within 1.1% elsewhere.
+On the earlier clockgen the whole trajectory agreed, not only the 7.0 V point. At tt the model,
+at its default parameters, passed 2, 4, 6 and 7 V at 4.01, 10.01, 18.51 and 23.26 us after
+enable (model/startup_tb.sv with +target), and the transistors at 4.02, 10.52, 18.53 and 23.52
+us. This comparison was not repeated on the current clockgen.
 
-The model lands within 5% of the transistors at every corner, against the 10% of
-model_agreement. It is latest at ss_cold, by 4.9%. The CPU times varied with the machine's
-load: the same bench took 188 s at ss_cold and 240 s at ss_hot in earlier runs of a pump deck
-with slightly longer settling. The transistor start-up is most of each run (about 145 s at
-ff_cold, where the pump deck alone took 94 s and the trip deck 10 s on their own). The threshold
-readings at ss_cold and ss_hot sit one 25 mV strobe step below the others, as the decision at
-7.444 V of vout fell the other way there.
+The threshold readings at ss_cold and ss_hot sit one 25 mV strobe step below the others, as the
+decision at 7.444 V of vout fell the other way there.
 
 Packet limit
 ------------

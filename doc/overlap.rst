@@ -38,7 +38,7 @@ The offset is the time between the mid-supply points of one phase rising and the
 positive for overlap. Each edge moves by half of it. The crossing run has an offset of 0. The
 non-overlapping run puts the edges one whole ramp apart, so that each rising ramp starts exactly
 where the falling one ends. Measured at the pump's own phase lines, the crossing run crosses at
-0.50 of vdd at every corner and the non-overlapping run at 0.09 to 0.11, because of the tail.
+0.50 of vdd at every corner and the non-overlapping run at 0.18 to 0.22, because of the tail.
 
 Each run starts from the pump bench's settled levels, settles for 8 us and averages 8 clock
 periods. The pump nodes settle with a time constant near 2 us. In a scratch run on the earlier
@@ -48,17 +48,17 @@ difference between the crossing and 2.5 ns of overlap.
 Crossing gain
 -------------
 
-From ``signoff sim signoff/alcove_lift.toml overlap --corner CORNER --samples 0``. The CPU time
-is that of the whole command, run two at a time.
+From the overlap runs of the latest clean-clone CI run (doc/runs.rst). The time is that of
+each run's folder, with every core busy.
 
 =========  ===============  ======================  =========  ========
-Corner     Crossing (uA)    Non-overlapping (uA)    gain_pct   CPU (s)
+Corner     Crossing (uA)    Non-overlapping (uA)    gain_pct   Time (s)
 =========  ===============  ======================  =========  ========
-tt         5.5297           5.5252                  0.083      31
-ss_cold    3.7442           3.7426                  0.041      31
-ss_hot     4.1909           4.1818                  0.218      31
-ff_cold    6.3574           6.3555                  0.030      31
-ff_hot     6.4412           6.4282                  0.204      27
+tt         5.5142           5.5054                  0.160      55
+ss_cold    3.8538           3.8525                  0.033      51
+ss_hot     4.1668           4.1535                  0.318      56
+ff_cold    6.3855           6.3834                  0.033      53
+ff_hot     6.4160           6.3956                  0.319      43
 =========  ===============  ======================  =========  ========
 
 The stretch row asks for at least 5%, and it is missed at every corner. The reference reports

@@ -89,7 +89,10 @@ re-enable now also runs in CI, on the discharge bench at every corner.
 Settled pump current
 --------------------
 
-The pump bench averages four clock periods after 3 us of settling from set initial voltages.
+These runs were made on the clockgen with one-shot timers and 178 ohm phase resistors, and
+were not repeated on the current one, whose pump bench reads 5.531 uA at tt and 4.188 uA at
+ss_hot in the latest CI run. The pump bench averages four clock periods after 3 us of settling
+from set initial voltages.
 ``tclsh tools/settle.tcl CORNER`` runs it as signoff does, on the extracted pump, and then runs
 the same deck with ten times the settling and averaging (30 us and 20 us), with a probe source in
 series with the divider. ``tclsh tools/settle.tcl CORNER schematic`` does the same on the
@@ -153,7 +156,8 @@ Every figure is on the schematic, with the pump before it was drawn. The dischar
 come from the node switches of that day (1.26 um at L = 4 um), which were replaced afterwards by
 the equal-rate switches of the discharge block; the discharge bench at ss_hot, ff_hot and ss_cold
 on the final switches read 0.35, 0.19 and 0.30 us with every node below 0.1 mV after 20 us, and
-the crossings were not run again on them.
+the crossings were not run again on them, nor on the current clockgen with its series phase
+resistors and park switches.
 
 =============  =================================================================
 Run            Conditions
@@ -256,63 +260,53 @@ Bench run times
 ---------------
 
 Times come from one run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, one
-ngspice thread a run, on the design with the model, the sequencer, its flow and the overlap
-benches in place. The whole of CI took 762 s of wall time (12.7 minutes) and 4774 s of CPU
-(79.6 minutes, from ``/usr/bin/time`` around ``.ci/run``), against the aim of 30 minutes and the
-150 CPU minutes that a run may use. Both configurations signed off (SIGNOFF PASS). A run's time
-is read from the start and end of its folder (1 s resolution), and with every core busy it is
-close to its CPU time. The model bench runs two ngspice processes at once for part of its run,
-so its CPU time is somewhat above its folder time.
+ngspice thread a run, with nothing else running on the machine. The whole of CI took 1226 s of
+wall time (20.4 minutes) and 8269 s of CPU (137.8 minutes, user and system time from
+``/usr/bin/time`` around ``.ci/run``), against the aim of 30 minutes and the 150 CPU minutes
+that a run may use. signoff/alcove_lift.toml ended with SIGNOFF OPEN (every failed row on the
+pending list) and signoff/pump.toml with SIGNOFF PASS, and ``.ci/run`` exited with 0. A run's
+time is read from the first and last file of its folder (1 s resolution), and with every core
+busy it is close to its CPU time. The model bench runs two ngspice processes at once for part of
+its run.
 
 =====================  =====  ==============  ========  ==============
 Bench                  Runs   Mean a run (s)  Most (s)  Sum (min)
 =====================  =====  ==============  ========  ==============
-regulation             8      232             247       30.9
-model                  5      167             191       13.9
-crossing               405    2.0             3.5       13.5
-overlap                5      47              57        3.9
-trip                   40     5.1             6.2       3.4
-flow                   1      148             148       2.5
-pump                   5      27              29        2.2
-pump (signoff/pump)    5      27              28        2.2
-buffer                 205    0.6             1.3       1.9
-sweep                  1      99              99        1.7
-discharge              5      1.7             1.8       0.1
-buffer_startup         5      1.6             2.1       0.1
-selftest               1      3.1             3.1       0.1
+regulation             8      436             554       58.1
+model                  5      250             329       20.8
+crossing               405    2.8             3.9       19.1
+trip                   40     13.1            16.8      8.7
+discharge              8      40              42        5.3
+overlap                5      52              56        4.3
+pump                   5      43              46        3.6
+flow                   1      174             174       2.9
+buffer                 205    0.7             1.5       2.3
+sweep                  1      115             115       1.9
+buffer_startup         5      1.8             2.7       0.2
+selftest               1      2.6             2.6       0.0
 =====================  =====  ==============  ========  ==============
 
-A second clean-clone run came after the pump bench's settling grew from 1 to 3 us, the only
-change to any bench. It took 927 s of wall time (15.4 minutes) and 6014 s of CPU (100.2
-minutes). Every bench took about 20% longer than in the table above, the unchanged ones
-included: regulation 279 s a run (302 s at most), model 236 s, crossing 2.4 s, a trip seed
-6.0 s, and the flow 192 s. The pump bench took 39 s a run (35 s in signoff/pump.toml). All its
-figures but pump_current were the same to the last digit, and both configurations signed off
-again. The figures in the README and the datasheet come from this second run. A third run on
-the same design, with only documents changed, took 727 s of wall time and 4564 s of CPU (76.1
-minutes) and gave the same figures in every row. A fourth, after a change to the plot script
-alone, took 933 s of wall time and 6261 s of CPU (104.4 minutes), again with the same figures.
-The four runs used 76 to 104 CPU minutes, inside the 150 that one CI run may use. On a machine
-with two cores that is about 40 to 55 minutes of wall time, since the longest single run (a regulation run, 302 s at most) is far shorter than
-the whole, and inside the 120 minutes after which a run does not land.
+The spec group of signoff/alcove_lift.toml took 1022 s and its four faults 149 s, of which the
+unparked-phase fault is the discharge bench at every corner and the divider fault one model run
+at tt. The pump configuration's DRC took 27 s and its LVS and extraction 4 s each.
 
-The faults took 111 s (the divider fault, one model run at tt), 2 s (the buffer's Miller
-capacitor) and 2 s (the sequencer), and the pump configuration's DRC 27 s, LVS 4 s, extraction
-4 s and its layout fault 4 s. The flow ran on two cores.
+The regulation run is now a cold run from enable to 9.5 us after the first trip and a 22 us
+settled run, at steps of 2 ns at most with a charge tolerance of 1 fC. Against the earlier
+single run of 75.5 us at up to 20 ns (232 to 279 s a run in earlier CI runs) it takes about 1.6
+times as long, and ss_cold at 2.0 V, whose settled run the latch check made again at 1.3 ns,
+took 544 s. The discharge bench grew from 1.7 to 40 s a run with its warm re-enable at 1 ns
+steps, and the trip bench from 5.1 to 13.1 s a seed with the clockgen and the test buffer in
+it. On a machine with two cores the 138 CPU minutes come to about 70 minutes of wall time,
+inside the 120 minutes after which a run does not land, but with less than 10% left of the 150
+CPU minutes. The whole-circuit transient and the trip seed miss the design review's 2.5 minutes
+and 3 s (signoff/pending).
 
-Every bench ran in about half the time of the two earlier CI runs, made before the model and
-the sequencer. That includes the trip and buffer benches, whose circuits did not change, and the
-crossing bench, which changed only by the smaller phase-line estimate. The difference
-therefore lies mostly in the machine's load and speed, not in the design. The earlier runs took 813 s and
-743 s of wall time and 102.4 and 93.9 CPU minutes, with regulation at 460 s a run, crossing at
-3.5 s and a trip seed at 8.6 s. The regulation run is 75.5 us long. Its cost fell from about
-900 s a run in the first cut by the 25-unit divider, one enable in place of two, and a bench
-clock that stops 5 us into the disable. At 232 s it still misses the design review's 2.5
-minutes, and a trip seed at 5.1 s misses its 3 s. Both are listed in signoff/pending. A scratch
-run of 12 us at tt with the divider units replaced by plain resistors took 50 s of analysis
-against 82 s, so the kit's behavioural resistor body still costs about 40% of a whole-circuit
-transient. A scratch run with reltol 2e-3 was 38% faster but let the comparator trip early at
-9.7 us with vout near 3.5 V, so the default tolerance stays.
+Earlier clean-clone runs, on the clockgen with one-shot timers and a single 75.5 us regulation
+run, took 727 to 933 s of wall time and 76 to 104 CPU minutes.
+
+A local run of the whole of signoff/alcove_lift.toml on the same design, made while other
+simulations shared the machine, took 1371 s of wall time and 7471 s of CPU and gave the same
+figures in every row.
 
 Comparator decisions and the time step
 --------------------------------------

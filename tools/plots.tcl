@@ -56,9 +56,9 @@ foreach corner $corners {
 }
 draw vout_corners.png 500 "set xlabel 'time (us)'
 set ylabel 'vout (V)'
-set xrange \[0:75\]
+set xrange \[0:50\]
 set key bottom right
-set title 'vout at the five corners, regulation bench, extracted pump'
+set title 'vout at the five corners, regulation bench cold run, extracted pump'
 plot [join $curves {, }]"
 
 # CROSSING FRACTIONS
