@@ -169,7 +169,10 @@ the test or run that covers it.
      - Project rows lowest_node (regulation bench) and lowest_node_block (discharge bench),
        lowest node of the pump and the discharge block over the whole run, at least -0.3 V at
        every corner. The planted fault tests/faults/phi2_not_parked.patch undoes both parts
-       and is caught by lowest_node_block.
+       and is caught by lowest_node_block (-0.57 V at tt against -0.04 V). The discharge
+       bench reads -0.039 to -0.052 V. The regulation bench reads -0.16 to -0.28 V, and
+       -0.49 V at ff_hot, where a stage 2 flying node falls during start-up with v1 below
+       ground (signoff/pending).
    * - C9
      - The phases stepped in 0.3 to 0.55 ns, and the flying nodes passed their wells by up to
        0.93 V at every edge. The macro drew 18.3 uA at tt, 16.9 uA of it in the clockgen.
