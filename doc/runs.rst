@@ -441,6 +441,14 @@ enable (stage 2), and it misses its 0.3 V row on both steps (signoff/pending). v
 ss_cold differs by 4.9 mV. The tenfold run at tt took about 13 minutes of CPU, read from the
 process table shortly before it ended.
 
+The pump and crossing benches hold the clockgen, and the pump bench the comparator too, at a
+1 ns maximum step, and CI runs no decision check on them. Copies of their decks from the latest
+CI run, saving the decision nodes, were run once. tools/decisions.tcl read no event in the pump
+bench's 36 strobe pulses and windows at tt, ss_cold and ff_hot, and in the crossing bench at tt
+and ff_hot phase changed three times in three windows, each inside its window. The pump
+currents of those copies agree with the CI run within 0.25% and the crossing fractions within
+0.001.
+
 Step control in the whole-circuit runs was chosen from scratch runs at tt and 2.0 V on an
 earlier clockgen. Against 70.3k points for 2 ns and 1 fC, a global 1 ns step took 74.7k points
 (6% more) and 2 ns with breakpoints every 0.5 ns across the strobe's end 85.2k (21% more), with
