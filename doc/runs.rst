@@ -446,7 +446,7 @@ The pump and crossing benches hold the clockgen, and the pump bench the comparat
 CI run, saving the decision nodes, were run once. tools/decisions.tcl read no event in the pump
 bench's 36 strobe pulses and windows at tt, ss_cold and ff_hot, and in the crossing bench at tt
 and ff_hot phase changed three times in three windows, each inside its window. The pump
-currents of those copies agree with the CI run within 0.25% and the crossing fractions within
+currents of those copies agree with the CI run within 0.3% and the crossing fractions within
 0.001.
 
 Step control in the whole-circuit runs was chosen from scratch runs at tt and 2.0 V on an
