@@ -151,13 +151,8 @@ Block crossings
 
 The locked corners move supply, temperature, resistors and capacitors together with the
 transistors. We ran the shortest bench of each block once more, nominal and outside CI, at the
-crossings that the specification's ranges allow, from ``make crossings`` (tools/crossings.tcl).
-Every figure is on the schematic, with the pump before it was drawn. The discharge figures
-come from the node switches of that day (1.26 um at L = 4 um), which were replaced afterwards by
-the equal-rate switches of the discharge block; the discharge bench at ss_hot, ff_hot and ss_cold
-on the final switches read 0.35, 0.19 and 0.30 us with every node below 0.1 mV after 20 us, and
-the crossings were not run again on them, nor on the current clockgen with its series phase
-resistors and park switches.
+crossings that the specification's ranges allow, from ``make crossings`` (tools/crossings.tcl),
+on the current design: extracted pump, the other blocks on the schematic.
 
 =============  =================================================================
 Run            Conditions
@@ -178,69 +173,68 @@ build/crossings/, checks it with ``signoff validate``, and runs the same cells a
 from it. The copy includes the locked limits, so signoff judges every row at these corners
 too. The driver also runs tt, ss_cold, ss_hot and ff_hot, so that each crossing stands beside
 its nearest locked corner from the same design. It fails when a run fails or a figure is
-missing.
+missing. Where a row is judged at 2.0 V as well, it reads the run at the point's own supply.
 
 ============  =======  =======  ===========  ======  ===========  =========  =========
 Run           Nearest  iout_ua  iout_low_ua  trip_v  trip_fast_v  rise_frac  fall_frac
 ============  =======  =======  ===========  ======  ===========  =========  =========
-tt            locked   5.49     6.78         7.4688  7.3562       0.512      0.513
-ss_cold       locked   3.82     4.11         7.4693  7.3585       0.517      0.519
-ss_hot        locked   4.20     6.35         7.4692  7.3582       0.543      0.545
-ff_hot        locked   6.34     8.91         7.4685  7.3552       0.514      0.515
-ss_cold_2v0   ss_cold  7.46     7.41         7.4689  7.3561       0.489      0.489
-ff_hot_1v6    ff_hot   2.97     6.06         7.4687  7.3565       0.540      0.541
-tt_split      tt       7.38     8.89         7.4688  7.3564       0.500      0.501
-ss_hot_split  ss_hot   8.45     10.32        7.4690  7.3570       0.510      0.510
-ss_rc_low     ss_cold  2.75     3.18         7.4692  7.3587       0.525      0.528
-ff_rc_high    ff_hot   8.49     11.14        7.4687  7.3552       0.504      0.503
+tt            locked   5.53     6.66         7.4689  7.3571       0.558      0.550
+ss_cold       locked   3.85     4.18         7.4696  7.3599       0.547      0.481
+ss_hot        locked   4.19     6.29         7.4694  7.3591       0.597      0.542
+ff_hot        locked   6.45     9.05         7.4686  7.3557       0.551      0.556
+ss_cold_2v0   ss_cold  7.68     7.31         7.4690  7.3568       0.541      0.549
+ff_hot_1v6    ff_hot   2.95     5.90         7.4689  7.3574       0.561      0.532
+tt_split      tt       7.49     8.26         7.4689  7.3561       0.548      0.552
+ss_hot_split  ss_hot   8.54     9.78         7.4691  7.3567       0.567      0.556
+ss_rc_low     ss_cold  2.78     3.28         7.4696  7.5597       0.549      0.504
+ff_rc_high    ff_hot   8.58     10.88        7.4688  7.3557       0.543      0.546
 ============  =======  =======  ===========  ======  ===========  =========  =========
 
 ============  =======  ============  ===============  =========  ========  ================
 Run           Nearest  discharge_us  residual_v (mV)  settle_us  error_mv  phase_margin_deg
 ============  =======  ============  ===============  =========  ========  ================
-tt            locked   0.153         0.22             2.76       -0.011    80.6
-ss_cold       locked   0.213         0.23             5.94       -0.079    82.7
-ss_hot        locked   0.250         0.66             3.64       -0.036    84.9
-ff_hot        locked   0.125         0.22             1.39       0.024     77.5
-ss_cold_2v0   ss_cold  0.121         0.12             4.00       -0.011    83.1
-ff_hot_1v6    ff_hot   0.196         0.34             2.14       -0.026    77.3
-tt_split      tt       0.123         0.18             2.25       0.008     80.8
-ss_hot_split  ss_hot   0.151         0.35             2.50       0.015     85.5
-ss_rc_low     ss_cold  0.212         0.17             3.87       -0.080    74.2
-ff_rc_high    ff_hot   0.126         0.29             2.08       0.034     85.7
+tt            locked   0.244         0.026            2.76       -0.011    80.6
+ss_cold       locked   0.311         0.026            5.94       -0.079    82.7
+ss_hot        locked   0.367         0.058            3.64       -0.036    84.9
+ff_hot        locked   0.192         0.026            1.39       0.024     77.5
+ss_cold_2v0   ss_cold  0.197         0.017            4.00       -0.011    83.1
+ff_hot_1v6    ff_hot   0.300         0.034            2.14       -0.026    77.3
+tt_split      tt       0.195         0.022            2.25       0.008     80.8
+ss_hot_split  ss_hot   0.244         0.041            2.50       0.015     85.5
+ss_rc_low     ss_cold  0.331         0.020            3.87       -0.080    74.2
+ff_rc_high    ff_hot   0.201         0.032            2.08       0.034     85.7
 ============  =======  ============  ===============  =========  ========  ================
 
-Every row that judges a nominal figure is met at every crossing: pump current into 8.0 V, both
-crossing fractions, the buffer's phase margin and start-up, and the discharge bench's two rows.
-The points to note are these.
+Every row of the specification that judges a nominal figure is met at every crossing: pump
+current into 8.0 V, both crossing fractions, the buffer's phase margin and start-up. Of the
+discharge bench's project rows, junction_forward_block is missed at every run (0.92 to 1.11 V,
+signoff/pending), and the others are met. The points to note are these.
 
-- The lowest pump current into 8.0 V is 2.75 uA at ss_rc_low, 28% below ss_cold, which fits
-  the 21% smaller MIM units at cap low on the same slow switches. ff_hot_1v6 gives 2.97 uA.
-  Both stay well above the 1 uA limit.
-- The crossing fractions span 0.489 to 0.541, against 0.3 to 0.7.
+- The lowest pump current into 8.0 V is 2.78 uA at ss_rc_low, 28% below ss_cold, which fits
+  the smaller MIM units at cap low on the same slow switches. ff_hot_1v6 gives 2.95 uA. Both
+  stay well above the 1 uA limit.
+- The crossing fractions span 0.481 to 0.597, against 0.3 to 0.7.
 - The lowest phase margin is 74.2 deg at ss_rc_low, against 55 deg.
-- The trip point on the slow ramp moves by 0.4 mV at most from its nearest corner, and on the
-  fast ramp by 2.4 mV. ngspice drops the temperature coefficient of res_xhigh_po, so the trip
-  figures do not see the divider's temperature here.
+- The trip point on the slow ramp moves by 0.6 mV at most from its nearest corner. On the fast
+  ramp ss_rc_low trips one strobe later than ss_cold, at 7.5597 V. A copy of that run that
+  saved the comparator's nodes showed the tap 0.20 mV below vref at the strobe where ss_cold
+  trips. The StrongARM had not resolved when that 23.8 ns strobe ended (both sides near 0.7 V)
+  and the SR latch held 0, which is the right decision for that input. The first trip on the
+  0.8 V/us ramp thus lands 0.2 V higher, one strobe of vout, at 7.56 V. The
+  other fast readings move by 3 mV at most.
+- ngspice drops the temperature coefficient of res_xhigh_po, so the trip figures do not see
+  the divider's temperature here.
 
-The discharge bench is new. It starts the pump, divider, comparator and discharge block from
-regulated levels at 8.1 V with the 10 pF and 2 nA load, drops en with clk held low, and reports
-the time to 0.5 V and the highest of vout and v1 to v5 20 us later. It takes about 4 s of CPU a
-run and runs in CI at every corner. At ss_hot it first left v5 at 0.94 V, because the pump's
-new input clamps hand each stage's well and flying charge down to the node below. The node
-switches of the discharge block were widened from 0.42 to 1.26 um, after which the highest node
-is 0.66 mV at ss_hot. The failure and its fix are recorded among the design failures ("Pump
-node held above 0.5 V after disable").
-
-Two runs of the driver on the committed design gave the same figures. They took 688 and 706 s
-of CPU, and 5 min 22 s and 5 min 40 s of wall time, two runs at a time. A run's CPU time,
-including under 1 s of signoff's own set-up, was 34 to 53 s for the pump bench, 9 to 14 s for
-trip, 4 to 8 s for crossing, 4 to 6 s for discharge, 3 to 5 s for buffer_startup and 2 to 4 s
-for buffer.
+The driver took 1572 s of CPU and 813 s of wall time, two runs at a time. A run's CPU time,
+including signoff's own set-up, was 37 to 48 s for the pump bench, 20 to 28 s for trip, 6 to
+11 s for crossing, 46 to 105 s for discharge (one or two runs, where a row at 2.0 V adds a
+copy), 3 s for buffer_startup and 2 s for buffer. An earlier run of the driver, which
+read the discharge figures from two run folders at the locked corners and failed there, gave
+the same figures for every other bench.
 
 These were not run at the crossings:
 
-- The regulation bench, the only whole-circuit run, at about 9.5 min a run. Start-up, ripple,
+- The regulation bench, the only whole-circuit run, at about 7 min a run. Start-up, ripple,
   supply current and the device ratings are therefore judged at the locked corners alone.
 - Every mismatch run. The figures are nominal, so the trip sigma, the 200-seed crossing rows and
   the test pin's 3-sigma error are not judged here. The nominal test pin error stays within

@@ -173,7 +173,15 @@ foreach job $jobs {
     set text [dict get $result text]
     set tag "$bench at $point"
 
+    # A row judged at 2.0 V adds a copy of the run in a folder named with _vdd_2.0, which is left
+    # out where the run at the point's own supply is there.
     set logs [glob -nocomplain [file join [dict get $result out] spec $bench * run.log]]
+    set folders [lmap log $logs {file tail [file dirname $log]}]
+    set logs [lmap log $logs {
+        set folder [file tail [file dirname $log]]
+        if {[regexp {^(.+)_vdd_2\.0$} $folder -> base] && $base in $folders} { continue }
+        set log
+    }]
     if {[llength $logs] != 1} {
         lappend problems "$tag: [llength $logs] run logs instead of one"
         continue

@@ -70,7 +70,7 @@ and Where names the run that set it.
 | Model overlap sweep peak against the crossing point (stretch) | within 1 ns | 0 ns | tt | |
 
 signoff/pump.toml ends with SIGNOFF PASS. signoff/alcove_lift.toml ends with SIGNOFF OPEN: every
-row of the specification is met, and four of the project's own rows are open and listed in
+required row of the specification is met, and four of the project's own rows are open and listed in
 signoff/pending. Start-up from an empty pump, and the warm re-enable, forward-bias the flying-node
 junctions by up to 1.14 V and lift the stage 2 p-well above its deep n-well by up to 0.55 V, and
 at ff_hot a stage 2 flying node falls to -0.49 V during start-up. Fourteen attempts inside the
@@ -120,7 +120,7 @@ Every device on vdd is a 5 V class device (g5v0d10v5 or the native 5 V nMOS), be
 | Command | What it does |
 |---|---|
 | `make sim CORNER=ss VDD=1.6 TEMP=-40` | regulation bench on transistors at those conditions (default tt, 1.8 V, 27 C). Shows the simulated time every 5 us while it runs, then prints start-up time, regulated minimum, maximum and settled mean, the settled step per pump edge and its change, supply current, discharge time, the device ratings figure, the largest junction and well forward bias and the lowest pump node, and writes a PNG of vout to build/sim/ |
-| `make crossings` | shortest bench of each block, nominal, at supply, temperature and resistor and capacitor corners crossed against the locked corners, beside the nearest locked corner (outside CI, about 5.5 minutes on two cores, recorded in doc/runs.rst) |
+| `make crossings` | shortest bench of each block, nominal, at supply, temperature and resistor and capacitor corners crossed against the locked corners, beside the nearest locked corner (outside CI, about 14 minutes on two cores, recorded in doc/runs.rst) |
 | `make test` | the test command: the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the pump array in Magic from the kit's device generators (layout/pump.tcl), runs Magic's DRC, KLayout's DRC and netgen LVS against spice/pump.spice, and extracts capacitance. Build output goes to build/layout/ |
 | `make layout-plot` | writes doc/plots/pump_layout.png from the drawn array |
