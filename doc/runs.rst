@@ -399,8 +399,8 @@ tools/decisions.tcl then judges every run that is kept, and voids it on any even
 
 The first runs with 2 ns and 1 fC read no event at the five corners at tt's supply and at 2.0 V.
 On the current design (the phase-line park switches in place) the settled run at ss_cold and
-2.0 V showed two StrongARM flips at 4.736 and 11.236 us, each about 1 ns before strobe_off's
-reader switched, with strobe at 2.0 V and the tap and reference sides resolved. The decision
+2.0 V showed two StrongARM flips at 4.736 and 11.236 us with strobe at 2.0 V and the tap and
+reference sides resolved, the first about 1 ns before strobe_off's reader switched. The decision
 check voided that run. With the retry the same corner reran its settled run at 1.3 ns and
 passed the check, with 208 strobe pulses and 86 windows and no event.
 
