@@ -179,8 +179,8 @@ the test or run that covers it.
      - high
      - A clockgen of poly-RC delay stages and drivers behind 440 ohm of res_high_po with no
        keepers, pump pMOS of 5 um and input clamps of 8 um. The flying nodes pass their wells
-       by at most 0.44 V on the pump bench at 8.0 V, and the macro draws 9.55 uA at tt (split
-       in doc/runs.rst).
+       by at most 0.44 V on the pump bench at 8.0 V. The macro drew 9.55 uA at tt in the
+       split by block (doc/runs.rst) and reads 7.30 uA in the regulation bench's settled run.
      - The stress measurement reads every diffusion-to-well, well-to-well and
        well-to-substrate junction from terminal voltages and names the device with the
        largest forward bias (tests in tests/cases/stress). Project rows junction_forward and
