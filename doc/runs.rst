@@ -295,6 +295,11 @@ inside the 120 minutes after which a run does not land, but with less than 10% l
 CPU minutes. The whole-circuit transient and the trip seed miss the design review's 2.5 minutes
 and 3 s (signoff/pending).
 
+A second clean-clone run, after changes to documents and to tools outside CI only, took 1179 s
+of wall time (19.6 minutes) and 7832 s of CPU (130.5 minutes), with the same figures in every
+row and the same verdicts. Regulation took 407 s a run (520 s at most), model 231 s, a trip
+seed 12.0 s, crossing 2.6 s and discharge 44 s.
+
 Earlier clean-clone runs, on the clockgen with one-shot timers and a single 75.5 us regulation
 run, took 727 to 933 s of wall time and 76 to 104 CPU minutes.
 
