@@ -84,7 +84,7 @@ foreach {old new} {"tran \$&step 22u 0 \$&step" "tran \$&step 115u 0 \$&step" "l
     if {[string first $old $guard] < 0} { fail "the regulation bench's run has changed ($old)" }
     set guard [string map [list $old $new] $guard]
 }
-puts $deck ".control\nset num_threads=1\nset settled = 1\nlet scale = 1\nlet high = @vccd\[dc\]\nlet half = high/2\n$guard\nwrite stress.raw"
+puts $deck ".control\nset num_threads=1\nset settled = 1\n$guard\nwrite stress.raw"
 puts $deck {let divider_max = 0
 foreach unit rb1 rb4 rt1 rt6 rt11 rt16 rt21
   let level = vecmax(abs(v(xdut.xdivider.x{$unit}.x0.t1)))
