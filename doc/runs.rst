@@ -298,7 +298,10 @@ and 3 s (signoff/pending).
 A second clean-clone run, after changes to documents and to tools outside CI only, took 1179 s
 of wall time (19.6 minutes) and 7832 s of CPU (130.5 minutes), with the same figures in every
 row and the same verdicts. Regulation took 407 s a run (520 s at most), model 231 s, a trip
-seed 12.0 s, crossing 2.6 s and discharge 44 s.
+seed 12.0 s, crossing 2.6 s and discharge 44 s. A third, after a change to the restart tool
+alone, took 1017 s of wall time (17.0 minutes) and 6669 s of CPU (111.2 minutes), again with the
+same figures and verdicts. The three runs used 111 to 138 CPU minutes, inside the 150 that one CI
+run may use, which on two cores is about 56 to 69 minutes of wall time.
 
 Earlier clean-clone runs, on the clockgen with one-shot timers and a single 75.5 us regulation
 run, took 727 to 933 s of wall time and 76 to 104 CPU minutes.
