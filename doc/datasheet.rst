@@ -310,9 +310,11 @@ Self-test sequence
 The sequencer (rtl/selftest.sv, doc/selftest.rst) counts clk cycles from the rise of en to the
 first rise of trip, after trip has read 0, and compares the count with two 10-bit bounds set on
 pins. It sets done, and pass when the count lies within the bounds. With no trip within 1023
-cycles (511.5 us) it sets done and timeout. At 2 MHz one count is 500 ns, so the start-up range
-above, 16.7 to 33.6 us, reads as counts of about 34 to 68. A tester would set bounds with margin
-beyond that range, for example 30 to 90. On the real-number model at tt the count is 54.
+cycles (511.5 us) it sets done and timeout. The count ends at the first trip, near 7.45 V, which
+the regulation bench places 18.5 to 37.0 us after en at the five corners (counts of about 37 to
+74). A tester would set bounds with margin beyond that range, for example 30 to 90. On the
+real-number model at tt the count is 54, against about 46 on the transistors' first trip at tt,
+because the model trips later.
 
 The sequencer takes 22 flip-flops and 1881 um2 of sky130hd cells. Through the kit's stock
 OpenROAD flow, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5% derate, it routes with no

@@ -217,3 +217,9 @@ the test or run that covers it.
        driven by the bench clock through 1 kOhm. The compensation was kept, because the tap
        still leads on the fast ramp.
      - Trip bench trip_v and trip_fast_v at every corner and over the mismatch seeds.
+   * - C14
+     - The datasheet took the self-test count from the start-up to 7.0 V and from the model, not
+       from the transistors' first trip.
+     - medium
+     - Counts from the regulation bench's first-trip times.
+     - Regulation bench, first trip at every corner.

@@ -107,8 +107,9 @@ the command bench selftest, held to 0 failures and 0 unknown outputs.
 
 The run of ``signoff sim signoff/alcove_lift.toml selftest --corner tt --samples 0`` on the
 real-number model at its typical parameters gave 0 failures and 0 unknown outputs in 3.5 s of
-CPU, 2.3 s of it in Icarus. The nominal count was 54 (27 us), and the restarts after a reset or
-a stopped clock gave 29, 55 and 53.
+CPU, 2.3 s of it in Icarus. The nominal count was 54 (27 us) on the model (about 46 on the
+transistors' first trip at tt), and the restarts after a reset or a stopped clock gave 29, 55 and
+53.
 
 A planted fault (tests/faults/stale_trip_armed.patch) arms the run at the en rise. The
 trip_high_at_enable case then ends at a count of 1, and selftest_failures reads 1.
