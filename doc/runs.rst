@@ -303,6 +303,16 @@ alone, took 1017 s of wall time (17.0 minutes) and 6669 s of CPU (111.2 minutes)
 same figures and verdicts. The three runs used 111 to 138 CPU minutes, inside the 150 that one CI
 run may use, which on two cores is about 56 to 69 minutes of wall time.
 
+A fourth clean-clone run, after changes to documents alone, ran on another machine with 8
+cores and took 2693 s of wall time (44.9 minutes) and 18403 s of CPU (306.7 minutes), with the
+same figures in every row and the same verdicts, and ``.ci/run`` exited with 0. Every bench took
+longer than in the first run: regulation 1065 s a run (1327 s at most), model 558 s, a trip
+seed 38.3 s, discharge 96 s, pump 90 s and a crossing seed 4.5 s. The pump bench at tt, run
+alone on that machine with nothing else running, took 63 s of CPU, against 43 s a run in the
+first run with every core busy. That run misses the 30-minute aim and the 150 CPU minutes that
+one CI run may use. On two cores of such a machine it would take about 150 minutes of wall
+time, past the 120 after which a run does not land.
+
 Earlier clean-clone runs, on the clockgen with one-shot timers and a single 75.5 us regulation
 run, took 727 to 933 s of wall time and 76 to 104 CPU minutes.
 
