@@ -308,8 +308,8 @@ cores and took 2693 s of wall time (44.9 minutes) and 18403 s of CPU (306.7 minu
 same figures in every row and the same verdicts, and ``.ci/run`` exited with 0. Every bench took
 longer than in the first run: regulation 1065 s a run (1327 s at most), model 558 s, a trip
 seed 38.3 s, discharge 96 s, pump 90 s and a crossing seed 4.5 s. The pump bench at tt, run
-alone on that machine with nothing else running, took 63 s of CPU, against 43 s a run in the
-first run with every core busy. That run misses the 30-minute aim and the 150 CPU minutes that
+alone on that machine with nothing else running, took 63 s of CPU, against a mean of 43 s a
+run over the five corners in the first run, with every core busy. That run misses the 30-minute aim and the 150 CPU minutes that
 one CI run may use. On two cores of such a machine it would take about 150 minutes of wall
 time, past the 120 after which a run does not land.
 
